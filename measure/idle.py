@@ -1,0 +1,15 @@
+# Clock-stop figures
+
+from .bench import conversion_wave, exit_with
+from .conversions import conversions
+
+CONVERSIONS = 4
+
+
+def figures(wave, vdd):
+    found = conversions(wave, vdd, CONVERSIONS)
+    return {"first_after_stop_gain": [found[2].gain, found[3].gain]}
+
+
+if __name__ == "__main__":
+    exit_with("idle", lambda folder, vdd: figures(conversion_wave(folder / "idle.dat"), vdd))
