@@ -4,16 +4,26 @@ CORNER ?= typical
 CONFIG := signoff/residue_amp.toml
 BENCHES := gain offset noise energy droop sine sine_corners startup idle
 SIM := signoff sim $(CONFIG)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables budget test check signoff main $(BENCHES)
+.PHONY: all setup tables budget test check signoff main $(BENCHES)
 
 all: budget
+
+# Python environment for the sizing, the measurement scripts and the tests
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
 
 # Sizing tables and error budget
 tables: build/sizing/.done
 
-build/sizing/.done: sizing/gmid.py
+build/sizing/.done: sizing/gmid.py $(VENV)/.done
 	$(PYTHON) sizing/gmid.py
 	touch $@
 
@@ -21,19 +31,19 @@ budget: tables
 	$(PYTHON) sizing/budget.py
 
 # One bench at one corner, for example: make gain CORNER=slow
-$(BENCHES):
+$(BENCHES): $(VENV)/.done
 	$(SIM) $@ --corner $(CORNER)
 
 # Main job: the 250 MS/s sine at typical, conversion by conversion
-main:
+main: $(VENV)/.done
 	$(SIM) sine --corner typical
 	@grep '^conversion' build/signoff/residue_amp.sim.sine/spec/sine/typical/post.log
 
 # Tests and sign-off, as CI runs them
-test:
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/.done
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config -j $$(nproc) || status=1; \

@@ -14,25 +14,23 @@ vinn inn_source 0 pwl(0 {vdd/2} 6.5n {vdd/2} 6.6n {vdd/2-amplitude/2} 10.5n {vdd
 .ic v(xdut.vcmi)={vcmi_start} v(xdut.gate_p)={vcmi_start} v(xdut.gate_n)={vcmi_start}
 
 * integrator core held at the mid-integration point of the zero-input conversion
-* Each node is held through a 1 H inductor, which is open over the noise band and keeps the
-* core's own capacitors as the integrating load. The levels are set after the transient.
+* The gates and the cascode line are driven, and the outputs are held through 1 H inductors,
+* which are open over the noise band and leave the core's own capacitors as the integrating
+* load. The levels are set from the transient before the noise run.
 xcore core_gate_p core_gate_n core_outp core_outn core_vcmi core_cascode vdd vdd vdd 0 vdd 0 integrator
-lgatep core_gate_p held_gate_p {hold}
-lgaten core_gate_n held_gate_n {hold}
-vgatep held_gate_p 0 dc 0.4 ac 0.5
-vgaten held_gate_n 0 dc 0.4 ac 0.5 180
+vgatep core_gate_p 0 dc 0.4 ac 0.5
+vgaten core_gate_n 0 dc 0.4 ac 0.5 180
 loutp core_outp held_outp {hold}
 loutn core_outn held_outn {hold}
 voutp held_outp 0 dc 1.2
 voutn held_outn 0 dc 1.2
-lcascode core_cascode held_cascode {hold}
-vcascode held_cascode 0 dc 0.7
+vcascode core_cascode 0 dc 0.7
 vvcmi core_vcmi 0 dc 0.24
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.sample_early) v(xdut.amplify) v(xdut.gate_p) v(xdut.gate_n)
+save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.sample_early) v(xdut.amplify) v(xdut.boost) v(xdut.gate_p) v(xdut.gate_n)
 + v(xdut.cascode) v(xdut.vcmi)
 tran 20p 17n 0 20p
 
@@ -46,14 +44,14 @@ meas tran cascode_level find v(xdut.cascode) at=middle
 meas tran output_level find v(outp) at=middle
 meas tran vcmi_level find v(xdut.vcmi) at=middle
 
-* sampling attenuation and gain of the conversion with an input
+* sampling attenuation just before the boost edge, and gain of the conversion with an input
 meas tran opening when v(xdut.sample_early)=0.5 fall=1 from=9n
-meas tran edge when v(xdut.amplify)=0.5 rise=1 from=10n
+meas tran edge when v(xdut.boost)=0.1 rise=1 from=10n
 meas tran done when v(ready)=0.5 rise=1 from=10n
 let input_difference = v(inp) - v(inn)
 let gate_difference = v(xdut.gate_p) - v(xdut.gate_n)
 let output_difference = v(outp) - v(outn)
-let gate_time = edge + 100p
+let gate_time = edge
 let output_time = done + 100p
 meas tran sampled find input_difference at=opening
 meas tran gate_step find gate_difference at=gate_time

@@ -17,7 +17,7 @@ binn inn_source 0 v=v(vdd)/2-v(unit_input)*{amplitude/2}
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
-tran 20p 224n 0 20p
+tran 20p 226n 0 20p
 wrdata startup.dat v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
 .endc
 .end

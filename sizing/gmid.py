@@ -20,7 +20,7 @@ NGSPICE_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "lib
 MODELS = NGSPICE_DIR / "models"
 OSDI = NGSPICE_DIR / "osdi" / "psp103.osdi"
 
-LENGTHS_UM = (0.13, 0.3, 0.5, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.2, 0.25, 0.3, 0.5, 1.0, 2.0)
 VSB = (0.0, 0.1, 0.2, 0.3)
 WIDTH_UM = 5.0
 DL_UM = 0.005

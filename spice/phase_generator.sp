@@ -54,13 +54,13 @@ xbo boost_n boost vdd vss phase_inverter wn=18u wp=36u ng=6
 * reset while sampling
 xr1 sample reset_b vdd vss phase_inverter wn=6u wp=12u ng=2
 
-* bias and zero pulses timed by rhigh-MIM delays, which hold within 35% over corners
-* 17u rhigh and 10 fF: 0.35 ns after the sample edge
-xrd1 sample delay_1 vss rhigh w=0.5u l=6u
+* bias and zero pulses timed by rppd-MIM delays, which hold within 35% over corners
+* 31u rppd and 10 fF: about 0.4 ns after the sample edge
+xrd1 sample delay_1 vss rppd w=0.5u l=31u
 xcd1 delay_1 vss cap_cmim w=2.6u l=2.6u
 xid1 delay_1 after_1_b vdd vss phase_inverter
-* 29.4u rhigh and 10 fF: a further 0.6 ns
-xrd2 after_1_b delay_2 vss rhigh w=0.5u l=14u
+* 73u rppd and 10 fF: a further 0.6 ns
+xrd2 after_1_b delay_2 vss rppd w=0.5u l=73u
 xcd2 delay_2 vss cap_cmim w=2.6u l=2.6u
 xid2 delay_2 after_2 vdd vss phase_inverter
 
