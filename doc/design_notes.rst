@@ -53,8 +53,9 @@ vcmi, which itself rises by the line's charge, while the C1 nodes sat at about
 0.2 V, so the cascodes kept conducting from the outputs into C1. The C1 reset
 switches are now gated by the tail, so the C1 nodes return to VDD as soon as the
 detect turns the tail off. The cascodes then see a negative gate drive through
-the hold. Droop at fast fell to 1.9 mV, most of it in the first 250 ps after
-``ready``.
+the hold. Droop at fast fell to 1.9 mV in that run. With the later phase
+generator and the larger Cs it is 6.26 mV in CI, most of it while the outputs
+still settle in the first 250 ps after ``ready``, and it stays open.
 
 Cascode line pulled to vcmi instead of ground
 ---------------------------------------------
@@ -136,15 +137,20 @@ Open items
 
 The following are known and listed in ``signoff/pending``:
 
-- Energy is 5.8 pJ at typical (energy bench), about three times the row. The
-  split at typical was 2.9 pJ in the phase generator with the boost drive,
-  1.9 pJ in the integrator, 0.56 pJ in the detect and 0.47 pJ in the sampler.
+- Energy is 5.78 pJ at typical (energy bench), about three times the row. A
+  copy of the energy bench with one supply a block split it at typical into
+  2.34 pJ in the integrator, 2.30 pJ in the phase generator with the boost
+  drive, 0.67 pJ in the detect and 0.46 pJ in the sampler.
+- Nothing completes at slow: ``ready`` never rises before the clock falls, and
+  after the start-up ramp vcmi is still settling (gain 8.2 to 9.7 V/V over the
+  first six conversions). At fast the gain sits at the bottom of the row
+  (11.3 to 12.4 V/V).
 - The gain at 33 mV is 90% of the small-signal gain at typical: late in the
   long phase after the stop threshold the C1 nodes fall below 0.2 V and the pair
   leaves saturation.
 - At slow, vcmi settles to about 0.45 V instead of its replica level, because
   the charge that the line and the gates return in each cycle exceeds what the
-  bias pulse removes.
+  bias pulse removes (run by hand without the ``.ic``).
 - The sampled sine shows about 0.8 mV of input-referred memory from one
   conversion to the next (gain 15.9 or 14.2 for inputs of the same size).
 - The error budget (``make budget``) does not yet model the drop of the gate

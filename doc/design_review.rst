@@ -36,8 +36,10 @@ belongs to a part that is not built yet says so, and that part is listed in
      - Design point recomputed with the C1 swing set by the boosted cascode
        line.
      - Error budget; the ``gain`` bench prints the C1 node at cascode turn-on
-       (``c1_at_cascode_on_v``), the pair's C1 slope at mid-integration and
-       the replica level (``vcmi_mid_v``).
+       (``c1_at_cascode_on_v``), the pair current at mid-integration
+       (``pair_current_mid_ua``, from the C1 slope) and the replica's level
+       (``replica_level_v``). The replica's own current is not printed, only
+       the level that it sets.
    * - 3
      - At ss, 1.08 V, -40 C an NMOS top-plate switch passing vcmi has no
        overdrive, and a transmission gate at VDD/2 needs Vtn + abs(Vtp) above

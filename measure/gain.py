@@ -1,5 +1,7 @@
 # Gain bench figures
 
+import sys
+
 import numpy as np
 
 from .bench import exit_with
@@ -19,8 +21,8 @@ def load(path):
     return wave
 
 
-def diagnostics(wave, vdd, conversion):
-    """Operating points of one conversion that the design review asks to see."""
+def diagnostics(wave, vdd, conversion, c1):
+    """Operating points of one conversion that the design review asks to see; c1 is the C1 capacitance a side."""
     time = wave["time"]
     start, ready = conversion.start, conversion.ready
     middle = start + (ready - start) / 2
@@ -39,18 +41,19 @@ def diagnostics(wave, vdd, conversion):
                     if moment > time[peak_index]), None)
     if turn_on is None:
         raise MeasureError("the outputs never started to fall")
+    slope_mid = -(slope(time, wave["c1p"], middle, 50e-12) + slope(time, wave["c1n"], middle, 50e-12)) / 2
     return {
+        "pair_current_mid_ua": slope_mid * c1 * 1e6,
         "gate_cm_mid_v": (at(time, wave["gate_p"], middle) + at(time, wave["gate_n"], middle)) / 2,
-        "c1_slope_mid_v_per_ns": -(slope(time, wave["c1p"], middle, 50e-12) + slope(time, wave["c1n"], middle, 50e-12)) / 2 * 1e-9,
         "c1_at_cascode_on_v": (at(time, wave["c1p"], turn_on) + at(time, wave["c1n"], turn_on)) / 2,
         "cascode_at_detect_v": at(time, wave["cascode"], detect),
-        "vcmi_mid_v": at(time, wave["vcmi"], middle),
+        "replica_level_v": at(time, wave["vcmi"], middle),
         "stop_latency_ps": (cutoff - detect) * 1e12,
         "final_cm_drop_v": common[peak_index] - at(time, common, ready),
     }
 
 
-def figures(wave, vdd):
+def figures(wave, vdd, c1):
     found = conversions(wave, vdd, CONVERSIONS)
     plus_small, minus_small, plus_large, minus_large = found[4:8]
     gain, large_signal_pct = small_and_large(plus_small, minus_small, plus_large, minus_large)
@@ -59,9 +62,10 @@ def figures(wave, vdd):
         "large_signal_pct": large_signal_pct,
         "integration_ns": max(conversion.integration for conversion in found) * 1e9,
     }
-    result |= diagnostics(wave, vdd, plus_small)
+    result |= diagnostics(wave, vdd, plus_small, c1)
     return result
 
 
 if __name__ == "__main__":
-    exit_with("gain", lambda folder, vdd: figures(load(folder / "gain.dat"), vdd))
+    c1 = float(sys.argv[1])
+    exit_with("gain", lambda folder, vdd: figures(load(folder / "gain.dat"), vdd, c1))

@@ -17,30 +17,32 @@ static current. Every block is hand-written SPICE on the kit's devices.
 
 ## Results
 
-This is the first cut, on schematics with estimated wire loads. Figures come
-from `signoff sim signoff/residue_amp.toml BENCH --corner CORNER`, which is what
-`make BENCH CORNER=...` runs; none is from an extracted layout or from the model,
-which do not exist yet. Rows that are not met are listed with their reasons in
-`signoff/pending`.
+This is the first cut, on schematics with estimated wire loads. Every figure
+below comes from the benches of `signoff run signoff/residue_amp.toml` in CI (the
+same decks that `make BENCH CORNER=...` runs one at a time), on the schematic.
+None comes from an extracted layout or from the model, which do not exist yet.
+Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Run |
-|---|---|---|---|---|---|
-| Gain | 12 to 18 V/V | 15.14 | no value: `ready` never rises | 12.00 | gain bench, schematic |
-| Gain at 33 mV | at least 97% | 90.1% | no value | 95.9% | gain bench, schematic |
-| Integration time | at most 1.6 ns at slow | 1.98 ns | no value | 1.26 ns | gain bench, schematic |
-| Noise, .noise estimate | at most 200 uV rms | 181 uV | | | noise bench, schematic |
-| Sample kT/C, .noise-bench estimate | reported | 118 uV | | | noise bench, schematic |
-| Energy | at most 2 pJ | 5.77 pJ | | | energy bench, schematic |
-| Droop over 2 ns | at most 1 mV at fast | | | 6.26 mV | droop bench, schematic |
-| Sampled sine, least gain | at least 12 V/V | 14.24 | | | sine bench, schematic |
-| Sampled sine, greatest gain | at most 18 V/V | 15.94 | | | sine bench, schematic |
-| Short sine, least gain | at least 12 V/V | | no value | 11.46 | sine_corners bench, schematic |
-| Start-up | at most 2 conversions | 1 | 7 (never in range) | | startup bench, schematic |
-| Idle current, clock stopped high | at most 1 uA | 0.017 uA | | 1.06 uA | idle bench, schematic |
-| Idle current, clock stopped low | at most 1 uA | 0.020 uA | | 1.10 uA | idle bench, schematic |
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Gain | 12 to 18 V/V | 15.14 | no value, `ready` never rises | 12.00 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 90.1% | no value | 95.8% |
+| Integration time | at most 1.6 ns at slow | 1.98 ns | no value | 1.28 ns |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.67 mV | | |
+| Noise, .noise estimate | at most 200 uV rms | 181 uV | | |
+| Sample kT/C, estimate from Cs and alpha | reported | 118 uV | | |
+| Energy per conversion | at most 2 pJ | 5.78 pJ | | |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 6.26 mV |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 14.25 to 15.95 | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 13.76 to 15.81 | no value | 11.47 to 12.44 |
+| Start-up, first good conversion | at most 2 | 1 | never (8.2 to 9.7 V/V) | never (11.8 to 11.9 V/V) |
+| Idle current, clock stopped high | at most 1 uA | 0.019 uA | no value | 1.06 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.023 uA | no value | 1.11 uA |
+| Gain after a 1 us clock stop | 12 to 18 V/V | 14.60 to 14.66 | no value | 11.29 to 11.77 |
 
-Offset, the model's agreement, the trimmed gain, THD and the drawn areas are not
-measured yet; the offset row runs in CI with 30 fixed-seed samples.
+The model's agreement, the trimmed gain, THD and the drawn areas are not
+measured yet. One conversion of the whole circuit takes about 5 s of CPU time at
+typical, and the whole CI run took under 4 minutes on 8 cores.
 
 ## Running it
 
