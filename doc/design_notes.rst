@@ -40,7 +40,7 @@ Stop latency and final common-mode drop
 At typical the chain from the sense node crossing its trip point to the tail
 turning off takes about 0.4 ns, so the outputs fall about 0.28 V past the
 threshold. With the boost step on the outputs (about 0.08 V through the cascode
-gate capacitance) the final drop is 0.42 V, against about 0.33 V in the plan.
+gate capacitance) the final drop is 0.42 V, against about 0.33 V in the architecture.
 ``ready`` now follows the latch's first node, which saved about 0.17 ns. The
 latency keeps the integration time at typical near 2 ns and is the main open
 item for the integration row.
@@ -63,8 +63,8 @@ Cascode line pulled to vcmi instead of ground
 Pulling the cascode line to ground at the stop would leave the line to be
 recharged from vcmi in every reset, about 0.16 pC, which the replica cannot
 supply in its pulse without moving vcmi. The detect therefore connects the line
-to vcmi, and ``cm_detect`` has a ``vcmi`` port that the plan did not list. This
-changes the plan. The line's charge still moves vcmi during the hold, which is
+to vcmi, and ``cm_detect`` has a ``vcmi`` port that the architecture did not list. This
+changes the architecture. The line's charge still moves vcmi during the hold, which is
 the open item on vcmi below.
 
 Boost onto floating bottom plates

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. Each finding below was shown with a failing case
+The architecture was reviewed before any design work by reviewers who had only
+the specification and the architecture. Each finding below was shown with a failing case
 worked by hand. The table gives the fix that the design carries and the bench
 or row of ``signoff/residue_amp.toml`` that covers it. A finding whose test
 belongs to a part that is not built yet says so, and that part is listed in
@@ -148,3 +148,17 @@ belongs to a part that is not built yet says so, and that part is listed in
        noise and signal share one path. Reset noise of C1 and the outputs is
        added.
      - Row ``noise`` and the known-answer tests of ``measure/noise.py``.
+
+Changes since the review
+------------------------
+
+The first cut changed the architecture in three places, for the reasons given in
+the design notes. These changes have not yet had a review of their own, and that
+review is listed in ``signoff/pending``.
+
+- The detect pulls the cascode line to vcmi rather than to ground, so
+  ``cm_detect`` has a ``vcmi`` port.
+- The C1 reset switches are gated by the tail rather than by ``reset_b``, so
+  the C1 nodes return to VDD as soon as the integration stops.
+- ``boost`` rises two gate delays after ``amplify`` instead of with it, and the
+  bias and zero pulses are timed by poly resistors into MIM capacitors.
