@@ -58,17 +58,23 @@ def conversions(wave, vdd, count, window=1e-9, after=0.0):
     return found
 
 
+def two_point_gain(upper, lower):
+    """Gain between two conversions, the first with the larger input."""
+    span = upper.sampled - lower.sampled
+    if span <= 0:
+        raise MeasureError("the two inputs are not in the expected order")
+    gain = (upper.output - lower.output) / span
+    if gain <= 0:
+        raise MeasureError(f"gain {gain:.4g} is not positive")
+    return gain
+
+
 def small_and_large(plus_small, minus_small, plus_large, minus_large):
     """Small-signal gain from the small pair, and the worse large-signal gain as a share of it.
 
     The output offset taken from the small pair is removed from the large ones.
     """
-    span = plus_small.sampled - minus_small.sampled
-    if span <= 0:
-        raise MeasureError("the small inputs are not of opposite sign in the expected order")
-    small = (plus_small.output - minus_small.output) / span
-    if small <= 0:
-        raise MeasureError(f"small-signal gain {small:.4g} is not positive")
+    small = two_point_gain(plus_small, minus_small)
     offset = (plus_small.output + minus_small.output) / 2 - small * (plus_small.sampled + minus_small.sampled) / 2
     shares = []
     for conversion in (plus_large, minus_large):
