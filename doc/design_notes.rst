@@ -153,6 +153,16 @@ The following are known and listed in ``signoff/pending``:
   bias pulse removes (run by hand without the ``.ic``).
 - The sampled sine shows about 0.8 mV of input-referred memory from one
   conversion to the next (gain 15.9 or 14.2 for inputs of the same size).
+- The phase generator's block bench (``benches/blocks/phase_generator.sp``,
+  typical, with its own switch-gate loads) gives 44 ps between the later of
+  sample and sample_b and the earlier of amplify and amplify_b, against 80 ps in
+  the architecture, because sample_b is one inverter after sample. The same run
+  gives 275 ps from amplify to boost, as now intended, and 0.90 pJ drawn by the
+  block itself.
+- A phase generator that met every pulse window of the block bench at all five
+  conditions by choosing its bias and zero taps from a measured speed class drew
+  3.3 pJ a period at typical and went wrong in the first low half after a long
+  clock stop, so it was not adopted.
 - The error budget (``make budget``) does not yet model the drop of the gate
   common mode through the pair's Cgd, so it predicts about four times the pair
   current and twice the gain that the gain bench shows. Its figures are not

@@ -5,6 +5,7 @@ phase generator block bench
 vsupply vdd 0 {vdd}
 
 * Clock, high until 0.5 ns, four conversions from 2 ns, then stopped high from 18 ns and low from 48 ns
+* Starting high keeps the speed latches transparent, so the operating point is unique.
 vstart ckgen ckhold PWL(0 {vdd} 0.475n {vdd} 0.525n 0)
 vhold ckhold ckrun PULSE(0 {vdd} 17.975n 50p 50p 29.95n 100n 1)
 vrun ckrun 0 PULSE(0 {vdd} 1.975n 50p 50p 1.95n 4n 4)
@@ -32,6 +33,7 @@ vlbias rbias 0 0
 xczero zero rzero cap_cmim w=4.42u l=4.42u
 vlzero rzero 0 0
 
+* The slow corner finds no operating point without a shunt; 1 Tohm a node adds about 0.1 nA of idle current.
 .option method=gear reltol=1e-4 rshunt=1e12
 .tran 2p 78n
 
@@ -90,25 +92,25 @@ vlzero rzero 0 0
 .meas tran boost_fall_s trig v(boost) val='0.9*vdd' fall=1 td=11.5n targ v(boost) val='0.1*vdd' fall=1 td=11.5n
 .meas tran reset_b_rise_s trig v(reset_b) val='0.1*vdd' rise=1 td=9.5n targ v(reset_b) val='0.9*vdd' rise=1 td=9.5n
 .meas tran reset_b_fall_s trig v(reset_b) val='0.9*vdd' fall=1 td=11.5n targ v(reset_b) val='0.1*vdd' fall=1 td=11.5n
-.meas tran sample_edge_r trig v(sample) val='0.1*vdd' rise=1 td=11.5n targ v(sample) val='0.9*vdd' rise=1 td=11.5n
-.meas tran sample_edge_f trig v(sample) val='0.9*vdd' fall=1 td=9.5n targ v(sample) val='0.1*vdd' fall=1 td=9.5n
-.meas tran sampleb_edge_r trig v(sample_b) val='0.1*vdd' rise=1 td=9.5n targ v(sample_b) val='0.9*vdd' rise=1 td=9.5n
-.meas tran sampleb_edge_f trig v(sample_b) val='0.9*vdd' fall=1 td=11.5n targ v(sample_b) val='0.1*vdd' fall=1 td=11.5n
-.meas tran early_edge_r trig v(sample_early) val='0.1*vdd' rise=1 td=11.5n targ v(sample_early) val='0.9*vdd' rise=1 td=11.5n
-.meas tran early_edge_f trig v(sample_early) val='0.9*vdd' fall=1 td=9.5n targ v(sample_early) val='0.1*vdd' fall=1 td=9.5n
-.meas tran amp_edge_r trig v(amplify) val='0.1*vdd' rise=1 td=9.5n targ v(amplify) val='0.9*vdd' rise=1 td=9.5n
-.meas tran amp_edge_f trig v(amplify) val='0.9*vdd' fall=1 td=11.5n targ v(amplify) val='0.1*vdd' fall=1 td=11.5n
-.meas tran ampb_edge_r trig v(amplify_b) val='0.1*vdd' rise=1 td=11.5n targ v(amplify_b) val='0.9*vdd' rise=1 td=11.5n
-.meas tran ampb_edge_f trig v(amplify_b) val='0.9*vdd' fall=1 td=9.5n targ v(amplify_b) val='0.1*vdd' fall=1 td=9.5n
-.meas tran bias_edge_r trig v(bias) val='0.1*vdd' rise=1 td=11.5n targ v(bias) val='0.9*vdd' rise=1 td=11.5n
-.meas tran bias_edge_f trig v(bias) val='0.9*vdd' fall=1 td=11.5n targ v(bias) val='0.1*vdd' fall=1 td=11.5n
-.meas tran zero_edge_r trig v(zero) val='0.1*vdd' rise=1 td=11.5n targ v(zero) val='0.9*vdd' rise=1 td=11.5n
-.meas tran zero_edge_f trig v(zero) val='0.9*vdd' fall=1 td=11.5n targ v(zero) val='0.1*vdd' fall=1 td=11.5n
+.meas tran sample_edge_r_s trig v(sample) val='0.1*vdd' rise=1 td=11.5n targ v(sample) val='0.9*vdd' rise=1 td=11.5n
+.meas tran sample_edge_f_s trig v(sample) val='0.9*vdd' fall=1 td=9.5n targ v(sample) val='0.1*vdd' fall=1 td=9.5n
+.meas tran sampleb_edge_r_s trig v(sample_b) val='0.1*vdd' rise=1 td=9.5n targ v(sample_b) val='0.9*vdd' rise=1 td=9.5n
+.meas tran sampleb_edge_f_s trig v(sample_b) val='0.9*vdd' fall=1 td=11.5n targ v(sample_b) val='0.1*vdd' fall=1 td=11.5n
+.meas tran early_edge_r_s trig v(sample_early) val='0.1*vdd' rise=1 td=11.5n targ v(sample_early) val='0.9*vdd' rise=1 td=11.5n
+.meas tran early_edge_f_s trig v(sample_early) val='0.9*vdd' fall=1 td=9.5n targ v(sample_early) val='0.1*vdd' fall=1 td=9.5n
+.meas tran amp_edge_r_s trig v(amplify) val='0.1*vdd' rise=1 td=9.5n targ v(amplify) val='0.9*vdd' rise=1 td=9.5n
+.meas tran amp_edge_f_s trig v(amplify) val='0.9*vdd' fall=1 td=11.5n targ v(amplify) val='0.1*vdd' fall=1 td=11.5n
+.meas tran ampb_edge_r_s trig v(amplify_b) val='0.1*vdd' rise=1 td=11.5n targ v(amplify_b) val='0.9*vdd' rise=1 td=11.5n
+.meas tran ampb_edge_f_s trig v(amplify_b) val='0.9*vdd' fall=1 td=9.5n targ v(amplify_b) val='0.1*vdd' fall=1 td=9.5n
+.meas tran bias_edge_r_s trig v(bias) val='0.1*vdd' rise=1 td=11.5n targ v(bias) val='0.9*vdd' rise=1 td=11.5n
+.meas tran bias_edge_f_s trig v(bias) val='0.9*vdd' fall=1 td=11.5n targ v(bias) val='0.1*vdd' fall=1 td=11.5n
+.meas tran zero_edge_r_s trig v(zero) val='0.1*vdd' rise=1 td=11.5n targ v(zero) val='0.9*vdd' rise=1 td=11.5n
+.meas tran zero_edge_f_s trig v(zero) val='0.9*vdd' fall=1 td=11.5n targ v(zero) val='0.1*vdd' fall=1 td=11.5n
 .meas tran boost_rise_ps param='boost_rise_s*1e12'
 .meas tran boost_fall_ps param='boost_fall_s*1e12'
 .meas tran reset_b_rise_ps param='reset_b_rise_s*1e12'
 .meas tran reset_b_fall_ps param='reset_b_fall_s*1e12'
-.meas tran other_edge_ps param='max(max(max(max(sample_edge_r,sample_edge_f),max(sampleb_edge_r,sampleb_edge_f)),max(max(early_edge_r,early_edge_f),max(amp_edge_r,amp_edge_f))),max(max(ampb_edge_r,ampb_edge_f),max(max(bias_edge_r,bias_edge_f),max(zero_edge_r,zero_edge_f))))*1e12'
+.meas tran other_edge_ps param='max(max(max(max(sample_edge_r_s,sample_edge_f_s),max(sampleb_edge_r_s,sampleb_edge_f_s)),max(max(early_edge_r_s,early_edge_f_s),max(amp_edge_r_s,amp_edge_f_s))),max(max(ampb_edge_r_s,ampb_edge_f_s),max(max(bias_edge_r_s,bias_edge_f_s),max(zero_edge_r_s,zero_edge_f_s))))*1e12'
 
 * Energy over one steady period, total and into the loads
 .meas tran charge_supply integ i(vsupply) from=9.9n to=13.9n
