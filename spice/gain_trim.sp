@@ -4,6 +4,7 @@
 * 1u transmission gate: 0.5 fF of junction on the output when open
 xn out enable unit vss sg13_lv_nmos w=1u l=0.13u
 xp out enable_b unit vdd sg13_lv_pmos w=1u l=0.13u
+* minimum inverter for the complement, static in use
 xi enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xip enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 * 0.3u: parks an open unit at VDD, beside the reset level of the output

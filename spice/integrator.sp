@@ -80,7 +80,7 @@ xrep4 vcmi vcmi replica_source vss sg13_lv_nmos w=40u l=0.25u ng=8
 xreptail replica_source bias vss vss sg13_lv_nmos w=4u l=0.13u
 * 1u/1u: about 100 uA in the bias pulse, 0.6 uA/um in the replica
 xrepsource vcmi bias_b vdd vdd sg13_lv_pmos w=1u l=1u
-* 18.3u square, 0.5 pF reservoir: settles within two bias pulses
+* 18.3u square, 0.5 pF reservoir: holds vcmi between bias pulses and settles at typical in a few conversions
 xreservoir vcmi vss cap_cmim w=18.3u l=18.3u
 
 .ends integrator
