@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables budget test check signoff main $(BENCHES)
+.PHONY: all setup tables budget test check signoff main block $(BENCHES)
 
 all: budget
 
@@ -33,6 +33,10 @@ budget: tables
 # One bench at one corner, for example: make gain CORNER=slow
 $(BENCHES): $(VENV)/.done
 	$(SIM) $@ --corner $(CORNER)
+
+# One block bench at one corner, for example: make block BENCH=cm_detect CORNER=slow
+block:
+	python3 benches/blocks/run.py $(BENCH) $(CORNER)
 
 # Main job: the 250 MS/s sine at typical, conversion by conversion
 main: $(VENV)/.done

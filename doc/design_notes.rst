@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built at the typical
-corner, with its cause and the fix now in the cells. Figures name the run
-that showed them; runs by hand used the project's decks with the kit's models
-at the stated corner.
+Each note records a failure met while the circuit was built, with its cause and
+the fix now in the cells. Figures name the run that showed them. Block benches
+run through ``make block BENCH=... CORNER=...``; whole-circuit figures come from
+``signoff sim signoff/residue_amp.toml BENCH --corner ...`` on the schematic.
+The first part covers the first cut, the second part the second cut.
 
 Cascodes that never conducted
 -----------------------------
@@ -132,38 +133,143 @@ gate to VDD. Even finger counts on the shorting switches gave 0.3 mV of offset
 from unequal junctions; both now have odd finger counts. Cs is now 1.2 pF, which
 raised alpha from about 0.45 to 0.55 with the present pair.
 
-Open items
-----------
+Second cut
+==========
 
-The following are known and listed in ``signoff/pending``:
+The second cut follows the second revision of the architecture. Figures below
+come from the whole-circuit benches at the stated corner unless a block bench
+is named.
 
-- Energy is 5.78 pJ at typical (energy bench), about three times the row. A
-  copy of the energy bench with one supply a block split it at typical into
-  2.34 pJ in the integrator, 2.30 pJ in the phase generator with the boost
-  drive, 0.67 pJ in the detect and 0.46 pJ in the sampler.
-- Nothing completes at slow: ``ready`` never rises before the clock falls, and
-  after the start-up ramp vcmi is still settling (gain 8.2 to 9.7 V/V over the
-  first six conversions). At fast the gain sits at the bottom of the row
-  (11.3 to 12.4 V/V).
-- The gain at 33 mV is 90% of the small-signal gain at typical: late in the
-  long phase after the stop threshold the C1 nodes fall below 0.2 V and the pair
-  leaves saturation.
-- At slow, vcmi settles to about 0.45 V instead of its replica level, because
-  the charge that the line and the gates return in each cycle exceeds what the
-  bias pulse removes (run by hand without the ``.ic``).
-- The sampled sine shows about 0.8 mV of input-referred memory from one
-  conversion to the next (gain 15.9 or 14.2 for inputs of the same size).
-- The phase generator's block bench (``benches/blocks/phase_generator.sp``,
-  typical, with its own switch-gate loads) gives 44 ps between the later of
-  sample and sample_b and the earlier of amplify and amplify_b, against 80 ps in
-  the architecture, because sample_b is one inverter after sample. The same run
-  gives 275 ps from amplify to boost, as now intended, and 0.90 pJ drawn by the
-  block itself.
-- A phase generator that met every pulse window of the block bench at all five
-  conditions by choosing its bias and zero taps from a measured speed class drew
-  3.3 pJ a period at typical and went wrong in the first low half after a long
-  clock stop, so it was not adopted.
-- The error budget (``make budget``) does not yet model the drop of the gate
-  common mode through the pair's Cgd, so it predicts about four times the pair
-  current and twice the gain that the gain bench shows. Its figures are not
-  used for any row.
+Reference made afresh each cycle
+--------------------------------
+
+The replica now pulls the joined top plates to its own level in the bias pulse
+and a step capacitor lifts them by beta1 VDD before the opening. The first step
+driver (2u/1u) could not move the 400 fF step capacitor within the sample
+phase, so the step finished after the opening and lifted the isolated reference
+by 0.2 V (integrator block bench, typical); it is now 8u/4u. A replica of
+20 uA settled from above within a few pulses but took about 50 conversions from
+below, which is where the operating point leaves it. The source is now about
+130 uA into a 160 um replica (about 1 uA/um), and every conversion bench runs
+20 warm-up conversions. Even so the reference ends about 20 mV above the
+replica twin's own level at typical and fast (``reference_error_mv``), so it
+has not fully settled within the pulse.
+
+Miller loss and neutralization
+------------------------------
+
+With the pair's Cgd unneutralized the gain came out 12.1 V/V where the charge
+predicted 16.5 V/V (integrator block bench, typical). Cross-coupled 32 fF
+capacitors from each C1 node to the opposite gate raised it to 15.6 V/V at the
+same energy, at the cost of twice the common-mode drift of the gates.
+
+Pair current collapse
+---------------------
+
+The pair's current falls about threefold during an integration, because the
+gates drift down by 0.10 to 0.12 V and the C1 node's fall lowers the current
+through drain-induced barrier lowering (45% from 1.2 V to 0.3 V of drain at
+0.13 um in a DC sweep). The pair moved from 0.25 um to 0.13 um, which gives
+1.6 times the current per gate capacitance at the same overdrive.
+
+Common-mode detect
+------------------
+
+A first detect with a sense node precharged to VDD and a footed inverter took
+192 ps from threshold to tail at typical and 335 ps at slow (block bench with a
+current-source model of the core), and its threshold moved from 0.13 to 0.40
+VDD over the conditions. Three other first stages were tried on the whole core:
+
+- A common-gate charge transfer into the sense node. The sense node rose with
+  the outputs in the reset faster than the sink could pull it back, and the
+  transfer device leaked through the integration, so the trip came out
+  gradual.
+- An NMOS pair comparing the sense node with a stepped reference node. With
+  both gates near VDD the pair's drains sit at its sources' level, so it had no
+  gain, and it conducted backwards into the held first node (160 uA with the
+  clock stopped low until a header was added).
+- An auto-zeroed inverter (the present cell). Its auto-zero switch passes the
+  inverter's trip point, which at ss, 1.08 V, -40 C lies within both halves'
+  threshold of the rails, so the sense node does not settle at slow.
+
+The present detect fires in every conversion at typical and fast. Its arming
+waits for this conversion's reset to end (a latch set by the reset and cleared
+by amplify), because arming from the reset line alone fired in the window
+between the amplify edge and the reset. The pull-ups of the tail and the
+cascode drive are gated by the latch, not the trip, because the trip is still
+high from the last conversion when amplify rises (the tail then rose 1 ns late).
+A NAND in that path had a PMOS on the wrong input, which left the pull-ups
+half on through a clock stop (374 uA at fast); it is fixed. The first
+inverter's footer removes 160 uA that it drew when a clock stop left the sense
+node near its trip point.
+
+Phase generator and sampler
+---------------------------
+
+The phase generator now reaches amplify in four stages (136 ps at typical, 209
+ps at slow in its block bench). Inverter-delay pulses spread 2.2 to 2.5 times
+over the conditions, more than the reset window allows, so the reset and bias
+pulses keep resistor-timed delays. A delay cell latched mid-rail until its
+restore device was made three to five times stronger than its feedback, and
+short-channel readers sat in subthreshold at ss, 1.08 V, -40 C until they were
+lengthened. The reset driver was later widened to 8u, because the output reset
+gates and the detect load it with 75 fF instead of the 40 fF it was sized for.
+
+The sampler's switches sit on lines kicked about 0.9 VDD above the level they
+pass, from capacitors on the phase pins, so no switch gate is charged from the
+supply and the top-plate kick draws no net charge from vtop. The tracking lag
+of 60 ohm into 0.75 pF (1.26% error with the top line falling at sample_early)
+was reduced to 0.34% at typical by rppd delays in the kick paths. The
+bottom-plate hold switches were widened to 12u after the input switches' charge
+pushed the bottom plates 90 to 140 mV down. At fast with slow passives the
+hold switches first turned on 2 ps before the top plates opened; a 15 ps delay
+on the hold kick fixed the order.
+
+Attempts at the missed rows
+---------------------------
+
+The following rows are missed on the schematic of the second cut. Each attempt
+names what was changed and what it gave.
+
+Energy, 5.10 pJ at typical (energy bench): integrator 2.37, detect 1.86, phase
+generator 0.88, cascode line 0.16.
+
+1. Neutralization of the pair's Cgd (integrator block bench with an ideal
+   detect, typical): 15.6 V/V for 1.76 pJ drawn by the integrator, against
+   12.1 V/V for 1.74 pJ without it. Kept.
+2. Twelve C1 units, a 14-unit step and a 32 um replica at about 65 uA (same
+   bench): 1.69 pJ at 13.4 V/V. Sixteen units, a 20-unit step and a 160 um
+   replica at about 130 uA gave 1.96 pJ at 14.5 V/V and were kept, because with
+   the smaller replica the slow corner's reference was still rising after 16
+   conversions.
+3. Detect first stages (energy bench, typical, each with the rest of the
+   circuit as it then stood): comparator on a stepped reference 1.40 pJ,
+   auto-zeroed inverter with a transmission gate 1.31 pJ, the present
+   auto-zeroed inverter with its footer and latch-gated pull-ups 1.86 pJ. The
+   present one was kept because it fires in every conversion at typical and
+   fast and draws no current through a clock stop.
+
+Slow corner (gain, integration_time and every row with no value at slow): the
+reference is still rising at the twentieth conversion (0.70 V at the opening
+against 0.76 V five conversions later), and the detect's auto-zero
+switch does not settle the sense node at ss, 1.08 V, -40 C, so the stop comes
+after the clock falls. A 4u transmission gate, a bootstrapped NMOS (whose line
+reached only 0.82 V at slow in 0.3 ns in a test deck) and a comparator without
+any mid-rail switch were tried; none works at slow yet.
+
+Gain at 33 mV, 90.6% at typical and 98.9% at fast: with a threshold step of
+0.13 VDD the detect stopped the large conversions with one cascode conducting
+(80% at fast); with 0.25 VDD fast meets the row but typical does not, because
+the arming arrives after the outputs have started to fall there.
+
+Memory, 1.63 mV at typical: the output reset (12u to VDD and an 8u short)
+leaves about 20 mV of the last differential when the reset pulse ends close to
+the cascodes' turn-on.
+
+Not run yet
+-----------
+
+The crossings of the ranges, the operating-range sweep, the trim search, the
+planted faults and the comparison of the error budget with the benches have not
+been run for the second cut. The error budget (``make budget``) still describes
+the first cut's design point. These parts are listed in ``signoff/pending``.

@@ -22,9 +22,9 @@ belongs to a part that is not built yet says so, and that part is listed in
        times over the corners. At fixed inversion gm/ID alone moves 1.62 times
        from -40 C to 105 C, so slow came out near 23 V/V and fast near 11 V/V.
      - high
-     - Ratio bias. The pair runs at a replica threshold plus a gate boost of
-       beta1 VDD, and the C1 swing and the detect threshold are VDD ratios
-       over the same replica, so the gain is a ratio of capacitor ratios.
+     - Ratio bias. The pair runs at a replica level plus a step of beta1 VDD
+       on the joined top plates, and the cascode line and the detect threshold
+       are VDD ratios, so the gain is close to a ratio of capacitor ratios.
      - Rows ``gain`` and ``function_corners_*`` at every corner; the error
        budget (``make budget``) at the three corners and two crossings. The
        crossing runs outside CI belong to the corner work and are pending.
@@ -45,11 +45,12 @@ belongs to a part that is not built yet says so, and that part is listed in
        overdrive, and a transmission gate at VDD/2 needs Vtn + abs(Vtp) above
        the supply.
      - high
-     - Every switch that passes a mid-rail level has at least 0.15 V of
-       overdrive at that corner: bootstrapped input and vcm switches in the
-       sampler, long-channel top-plate switches at the low vcmi level.
-     - Sampler block bench (``benches/blocks/sampler.sp``) at slow; rows
-       ``gain`` and ``integration_time`` at slow.
+     - Every sampler switch that passes a mid-rail level sits on a line kicked
+       about 0.9 VDD above that level (at least 0.37 V of overdrive at slow in
+       the sampler block bench). The detect's auto-zero switch has no such
+       line and fails at slow; that case is listed in ``signoff/pending``.
+     - Sampler block bench (``benches/blocks/sampler.sp``) at the seven
+       conditions; rows ``gain`` and ``integration_time`` at slow (pending).
    * - 4
      - Shorted bottom plates anchor the gate common mode only through their
        parasitics, so the tail edge and the pair's Cgd pull the gates down by
@@ -63,50 +64,51 @@ belongs to a part that is not built yet says so, and that part is listed in
      - The kit's pair mismatch with W L = 8 um2 and alpha = 0.72 gives 2.6 to
        3.4 mV of input offset.
      - high
-     - W L = 40 um2 a side as four instances, Cs about 0.9 pF for alpha
-       about 0.6.
+     - Four instances of 32 um by 0.13 um a side (16.6 um2), Cs 0.75 pF for
+       alpha about 0.79. The area is below the 20 um2 of the plan, which the
+       offset row is left to judge.
      - Row ``offset`` (30 fixed-seed samples); never a fault's target.
    * - 6
      - The outputs keep falling during the detect-to-cutoff latency, 0.1 to
        0.2 V, and ``ready`` could rise while the cascodes still conduct.
      - high
-     - The final drop is the threshold plus the latency term. The detect
-       pulls the tail gate to ground and the cascode line to vcmi directly,
-       and the latch holds both. ``ready`` follows the latch after the line
-       has been pulled down. Droop is measured from ``ready``.
+     - The final drop is the threshold plus the latency term. The trip node
+       pulls the tail gate and the cascode step drive down directly, and the
+       latch holds both. ``ready`` rises once both are below about 0.1 VDD.
+       Droop is measured from ``ready``.
      - Row ``gain_at_33mv`` at every corner, row ``droop``; the ``gain`` bench
        prints ``stop_latency_ps`` and ``final_cm_drop_v``.
    * - 7
      - A charge-shared cascode gate line must supply the channel charge of the
        cascodes at turn-on, about 0.15 V of droop.
      - high
-     - Fixed capacitance on the line beside its boost capacitor; its level at
-       detect is printed.
-     - ``gain`` bench (``cascode_at_detect_v``) at every corner; rows
+     - The line is stepped by a capacitor from the detect's drive and has
+       fixed capacitance beside it; its level at the trip is printed.
+     - ``gain`` bench (``line_at_trip_v``) at every corner; rows
        ``integration_time`` and ``gain`` at slow.
    * - 8
      - The replica charges about 0.8 pF on vcmi too slowly and the diode left
        on vcmi discharges it by 30 mV before sample_early.
      - high
-     - Reservoir capacitor on vcmi, the replica's source opened after the
-       bias pulse, replica current sized for the charge drawn each cycle, a
-       200 ns supply ramp in the start-up bench.
+     - Replaced by the second revision's scheme (finding 16): the replica sets
+       the joined top plates in each bias pulse and a capacitor steps them.
      - Rows ``startup`` and ``first_after_stop``.
    * - 9
      - Auto-zeroed inverters at their trip point conduct until the amplify
        edge, or for ever with the clock stopped low, and the latch may start
        set.
      - medium
-     - Both inverters are power-gated (the first in the zero pulse and while
-       integrating, the second only while integrating) and the latch is
-       reset-dominant through the whole reset phase.
+     - The auto-zeroed first inverter has a footer that is on only from the
+       amplify edge until the stop, and the latch is cleared until this
+       conversion's reset has ended.
      - Rows ``idle_current_high`` and ``idle_current_low``; every conversion
        bench fails when ``ready`` never rises.
    * - 10
      - The energy budget left out the switch gate drive, 0.5 to 0.7 pJ.
      - medium
-     - Every switched gate is listed by size in the error budget.
-     - Row ``energy``.
+     - The energy bench prints each block's share from current probes on the
+       blocks' supply pins.
+     - Row ``energy`` (pending at 5.10 pJ).
    * - 11
      - With 32 samples of an 18.75 mV sine one sample lies within 1.8 mV of
        zero, where 0.3 mV of input-referred error moves the ratio past 18.
@@ -128,8 +130,10 @@ belongs to a part that is not built yet says so, and that part is listed in
        the C1 term comes out about 16% low.
      - medium
      - The (1 - m) term in the gain equation.
-     - Error budget; row ``model_gain``, whose model is not built yet and is
-       pending.
+     - Neutralization capacitors from each C1 node to the opposite gate
+       cancel the pair's Cgd; with them the gain rose from 12.1 to 15.6 V/V in
+       the integrator block bench at typical, at the same charge.
+     - ``gain`` bench; row ``model_gain``, whose model is not built yet.
    * - 14
      - The benches add up to about 300 extracted conversions, so CI time
        depends on the cost of one.
@@ -138,27 +142,96 @@ belongs to a part that is not built yet says so, and that part is listed in
        the offset row is never a fault's target.
      - The duration that ``.ci/run`` prints.
    * - 15
-     - The noise bench held at mid-integration sits where the cascodes are
-       still off, so a .noise run observed at the outputs sees almost none of
-       the pair's noise: a pair with 250 uV of noise would pass.
+     - At slow, +33 mV turns the second cascode on after a common-mode drop of
+       0.24 V, while the stop term pushes the final drop past the headroom
+       window.
      - high
-     - The held core takes the pair's noise current through conducting
-       cascodes into its outputs, weights it over the whole integration window
-       and divides by the gain to the same node over the same window, so
-       noise and signal share one path. Reset noise of C1 and the outputs is
-       added.
-     - Row ``noise`` and the known-answer tests of ``measure/noise.py``.
+     - The trip node acts on the tail and the cascode step drive directly, so
+       the stop term is the trip-to-tail latency (45 to 60 ps) times the
+       slope; the threshold is a capacitor step.
+     - ``gain`` bench prints ``cm_drop_second_cascode_v``, ``stop_term_v``
+       and ``stop_latency_ps``; rows ``gain_at_33mv`` and ``gain``.
+   * - 16
+     - A small stepped reference shared with the top plates remembers its
+       history for tens of conversions.
+     - high
+     - The replica sets the joined top plates in every bias pulse and a
+       capacitor steps them by beta1 VDD; no reservoir is shared.
+     - Rows ``startup`` and ``first_after_stop``; the ``gain`` bench prints
+       ``reference_step_mv`` between openings.
+   * - 17
+     - At alpha 0.8 the gates drift by about 60 mV, halving the overdrive.
+     - high
+     - vtop is set for the drifted point; the drift is 0.10 to 0.12 V in the
+       second cut, larger than planned because of the neutralization.
+     - ``gain`` bench prints the gate common mode at tail-on, mid-integration
+       and stop.
+   * - 18
+     - ss, 1.08 V, 105 C is the slowest integration.
+     - medium
+     - Own row ``integration_time_slow_hot``.
+     - Row ``integration_time_slow_hot`` (pending).
+   * - 19
+     - The energy budget had no line for the cascode line.
+     - medium
+     - The energy bench prints the charge into the line's step capacitor.
+     - ``energy_line_pj`` of the energy bench, 0.16 pJ at typical.
 
-Changes since the review
-------------------------
+Review of the first cut
+-----------------------
 
-The first cut changed the architecture in three places, for the reasons given in
-the design notes. These changes have not yet had a review of their own, and that
-review is listed in ``signoff/pending``.
+Each item below was seen in the first cut's waveforms. The table gives the
+change in the second cut and the figure that keeps the case visible.
 
-- The detect pulls the cascode line to vcmi rather than to ground, so
-  ``cm_detect`` has a ``vcmi`` port.
-- The C1 reset switches are gated by the tail rather than by ``reset_b``, so
-  the C1 nodes return to VDD as soon as the integration stops.
-- ``boost`` rises two gate delays after ``amplify`` instead of with it, and the
-  bias and zero pulses are timed by poly resistors into MIM capacitors.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Change
+     - Covered by
+   * - The replica never set the gate reference; benches preset it.
+     - No bench presets the reference or the gates. The benches run 20
+       warm-up conversions.
+     - ``gain`` bench: ``reference_v`` beside ``replica_level_v`` from a
+       replica twin held in its pulse. They differ by about 20 mV at typical
+       and fast, more than the 5 mV asked for; listed in the design notes.
+   * - Clock edge to tail on took 456 ps.
+     - Four stages from the clock to amplify, and the tail pulled up from
+       amplify.
+     - ``clock_to_tail_ps``: 271 at typical and 198 at fast, against 250 and
+       360.
+   * - Gate common mode fell 0.2 V; C1 ended at 0.17 V.
+     - Overdrive set for the drifted point; cascode line raised.
+     - ``gate_cm_*_v`` and ``c1_at_stop_v``: 0.26 V at typical, 0.31 V at
+       fast.
+   * - Stop latency made most of the final drop.
+     - Direct pull-downs from the trip node.
+     - ``stop_latency_ps`` and ``stop_term_share``.
+   * - Energy 5.78 pJ.
+     - Per-block split from the blocks' supply pins.
+     - ``energy_*_pj`` of the energy bench; still 5.10 pJ.
+   * - Outputs reset 0.4 ns after ready.
+     - Output reset at the amplify edge; the droop bench runs the 4 ns clock.
+     - Row ``droop``: 0.53 mV at fast.
+   * - The cascode line lifted vcmi at each stop.
+     - The line has its own replica and never touches vtop.
+     - ``reference_step_mv``.
+   * - The detect fired early at slow, then never.
+     - Arming from this conversion's reset; own block bench.
+     - ``benches/blocks/cm_detect.sp``; slow still fails (pending).
+   * - A conversion remembered 0.8 mV.
+     - Own row ``memory``.
+     - Row ``memory``: 1.63 mV at typical (pending).
+   * - The budget predicted 31 V/V against 15 V/V.
+     - Not reworked yet.
+     - Pending item ``budget``.
+   * - The .noise estimate scaled the windowed gain from a 10 MHz transfer.
+     - The windowed gain is the held core's own step response at the
+       window's end, computed from its transfer; the bench prints its five
+       largest contributors.
+     - Row ``noise``: 57.9 uV at typical, the pair 54.2 uV of it, against
+       53 uV in the budget's pair term.
+   * - The held noise point had the cascodes off (found after the first cut).
+     - The held core has the cascodes on.
+     - Row ``noise`` and the tests of ``measure/noise.py``.

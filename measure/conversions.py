@@ -24,17 +24,18 @@ class Conversion:
         return self.ready - self.start
 
 
-def conversions(wave, vdd, count, window=1e-9, after=0.0):
+def conversions(wave, vdd, count, window=1e-9, after=0.0, skip=0):
     """Each conversion: clock edge, sampled input at the opening of the top-plate switch, output at ready.
 
     wave holds time, inp, inn, outp, outn, early (the top-plate switch phase), clk and ready. The
     opening that belongs to a clock edge is the one nearest to it, within window. Clock edges before
-    after are left out, and count None takes every conversion that ends inside the run.
+    after are left out, then the first skip of the rest (the warm-up, in which the references settle
+    and a conversion may not complete), and count None takes every conversion that ends inside the run.
     """
     time = wave["time"]
     half = vdd / 2
     openings = crossings(time, wave["early"], half, rising=False)
-    edges = [edge for edge in crossings(time, wave["clk"], half, rising=True) if edge >= after]
+    edges = [edge for edge in crossings(time, wave["clk"], half, rising=True) if edge >= after][skip:]
     readies = crossings(time, wave["ready"], half, rising=True)
     found = []
     for number, edge in enumerate(edges):

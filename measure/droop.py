@@ -4,7 +4,8 @@ from .bench import conversion_wave, exit_with
 from .conversions import conversions
 from .waveform import MeasureError, at
 
-CONVERSIONS = 5
+WARMUP = 20
+CONVERSIONS = 2
 WINDOW = 2e-9
 
 
@@ -18,8 +19,7 @@ def droop(wave, conversion):
 
 
 def figures(wave, vdd):
-    found = conversions(wave, vdd, CONVERSIONS)
-    held = found[3:5]
+    held = conversions(wave, vdd, CONVERSIONS, skip=WARMUP)
     if held[0].sampled <= 0 or held[1].sampled >= 0:
         raise MeasureError("the held conversions are not of the expected signs")
     return {"droop_mv": max(abs(droop(wave, conversion)) for conversion in held) * 1e3}

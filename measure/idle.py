@@ -3,12 +3,13 @@
 from .bench import conversion_wave, exit_with
 from .conversions import conversions
 
-CONVERSIONS = 4
+WARMUP = 20
+CONVERSIONS = 3
 
 
 def figures(wave, vdd):
-    found = conversions(wave, vdd, CONVERSIONS)
-    return {"first_after_stop_gain": [found[2].gain, found[3].gain]}
+    found = conversions(wave, vdd, CONVERSIONS, skip=WARMUP)
+    return {"first_after_stop_gain": [found[1].gain, found[2].gain]}
 
 
 if __name__ == "__main__":

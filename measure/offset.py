@@ -3,12 +3,12 @@
 from .bench import conversion_wave, exit_with
 from .conversions import conversions, two_point_gain
 
-CONVERSIONS = 5
+WARMUP = 20
+CONVERSIONS = 2
 
 
 def figures(wave, vdd):
-    found = conversions(wave, vdd, CONVERSIONS)
-    step, zero = found[3], found[4]
+    step, zero = conversions(wave, vdd, CONVERSIONS, skip=WARMUP)
     gain = two_point_gain(step, zero)
     return {"offset_mv": (zero.output / gain - zero.sampled) * 1e3, "offset_gain": gain}
 

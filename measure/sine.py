@@ -6,12 +6,9 @@ from .bench import conversion_wave, exit_with
 from .conversions import conversions
 from .waveform import MeasureError
 
-# Conversions before the reservoir and gates have settled
-WARMUP = 2
 
-
-def figures(wave, vdd, count):
-    found = conversions(wave, vdd, count)[WARMUP:]
+def figures(wave, vdd, count, warmup):
+    found = conversions(wave, vdd, count - warmup, skip=warmup)
     if not found:
         raise MeasureError("no conversion after the warm-up")
     for number, conversion in enumerate(found, start=1):
@@ -22,5 +19,5 @@ def figures(wave, vdd, count):
 
 
 if __name__ == "__main__":
-    count = int(sys.argv[1])
-    exit_with("sine", lambda folder, vdd: figures(conversion_wave(folder / "sine.dat"), vdd, count))
+    count, warmup = int(sys.argv[1]), int(sys.argv[2])
+    exit_with("sine", lambda folder, vdd: figures(conversion_wave(folder / "sine.dat"), vdd, count, warmup))

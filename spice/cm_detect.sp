@@ -1,104 +1,130 @@
 * Common-mode detect
 
-.subckt detect_inverter in out vdd vss
-* 1u/0.5u: minimum logic with a mid-rail trip
-xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends detect_inverter
 
-.subckt detect_nor2 a b out vdd vss
-* 2u series PMOS against 0.5u NMOS for equal edges
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpb out b mid vdd sg13_lv_pmos w=2u l=0.13u
-xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends detect_nor2
+.subckt cm_detect outp outn amplify output_reset_b cascode tail ready vdd vss
 
-.subckt detect_latch_nor a b out vdd vss
-* 4u series PMOS and 2u NMOS: the latch drives the tail, line and ready gates
-xpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpb out b mid vdd sg13_lv_pmos w=4u l=0.13u
-xna out a vss vss sg13_lv_nmos w=2u l=0.13u
-xnb out b vss vss sg13_lv_nmos w=2u l=0.13u
-.ends detect_latch_nor
+* sense node, the sum of both outputs
+* 2.6u square, 10 fF each
+xsensep sense outp cap_cmim w=2.6u l=2.6u
+xsensen sense outn cap_cmim w=2.6u l=2.6u
+* 1.8u square, 5 fF on the arming line: steps the sense node up by a quarter of VDD over 2 Ca just after
+* the auto-zero switch opens, which sets the threshold
+xreference sense arming cap_cmim w=1.8u l=1.8u
 
-.subckt cm_detect outp outn amplify zero reset_b cascode tail ready vcmi vdd vss
+* first inverter, auto-zeroed in the output reset
+* The short holds the sense node at the inverter's own trip point while the outputs rise, so the
+* threshold is the reference step over the coupling ratio whatever the outputs started from.
+* 4u/2u: enough current at its trip point to slew the second inverter's gate within 50 ps
+xfirstp first sense vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfirstn first sense first_foot vss sg13_lv_nmos w=2u l=0.13u
+* 4u footer: on only from the amplify edge until the stop, so a sense node left near the trip point
+* through a clock stop draws no current
+xfirstfoot first_foot run vss vss sg13_lv_nmos w=4u l=0.13u
+* 4u transmission gate: at ss, 1.08 V, -40 C both halves sit just below threshold at the trip
+* point, so it is wide enough to settle the sense node in subthreshold within the reset
+xzeron sense reset first vss sg13_lv_nmos w=4u l=0.13u
+xzerop sense output_reset_b first vdd sg13_lv_pmos w=4u l=0.13u
 
-* sense node: coupling from both outputs, reference step at the amplify edge
-* 4.47u square, 30 fF each: 2 Ca against Cr sets the threshold
-xcap sense outp cap_cmim w=4.47u l=4.47u
-xcan sense outn cap_cmim w=4.47u l=4.47u
-* 1.16u square, 2 fF: trips at 0.04 V of output common-mode drop
-xcr sense amplify cap_cmim w=1.16u l=1.16u
+* second inverter, skewed to trip high, so the first node at its auto-zero level reads as low
+xsecondp second first vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsecondn second first vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* first inverter, auto-zeroed, power-gated by a header
-* 2u/2u: Miller capacitance small against 2 Ca, settles in the zero pulse
-xi1p first sense header vdd sg13_lv_pmos w=2u l=0.13u
-xi1n first sense vss vss sg13_lv_nmos w=2u l=0.13u
-* 2u header: on in the zero pulse and while integrating
-xi1h header header_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-* 1u switches: the zero pulse settles the sense node in 150 ps
-xzn sense zero first vss sg13_lv_nmos w=1u l=0.13u
-xzp sense zero_b first vdd sg13_lv_pmos w=1u l=0.13u
-* minimum inverter: one 1u PMOS gate
-xzi zero zero_b vdd vss detect_inverter
+* trip driver
+* 4u/2u: drives the two stop pull-downs and the latch
+xtripp trip second vdd vdd sg13_lv_pmos w=4u l=0.13u
+xtripn trip second vss vss sg13_lv_nmos w=2u l=0.13u
 
-* second inverter, footer-gated, precharged high in reset
-* 1u/1u: light load on the first inverter
-xi2p second first vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi2n second first footer vss sg13_lv_nmos w=1u l=0.13u
-* 4u footer: enabled from the delayed amplify edge until the latch sets
-xi2f footer running vss vss sg13_lv_nmos w=4u l=0.13u
-* 0.5u: restores the second inverter's output in the 2 ns reset
-xi2r second reset_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* reset phase and amplify complement, minimum gates
+xresetp reset output_reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xresetn reset output_reset_b vss vss sg13_lv_nmos w=1u l=0.13u
+xarmingp arming reset vdd vdd sg13_lv_pmos w=1u l=0.13u
+xarmingn arming reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* stop driver
-* 6u/3u: drives the tail and line pull-downs
-xi3p stop second vdd vdd sg13_lv_pmos w=6u l=0.13u
-xi3n stop second vss vss sg13_lv_nmos w=3u l=0.13u
+* armed with the reference step of this conversion's reset, and disarmed while amplify is low and
+* through the output reset
+xarmedp1 armed_b output_reset_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xarmedp2 armed_b arming vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xarmedp3 armed_b seen vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xarmedn1 armed_b output_reset_b armed_mid1 vss sg13_lv_nmos w=1.5u l=0.13u
+xarmedn2 armed_mid1 arming armed_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
+xarmedn3 armed_mid2 seen vss vss sg13_lv_nmos w=1.5u l=0.13u
 
-* reset-dominant latch, 4u/2u NORs and a minimum reset inverter
-xir reset_b reset vdd vss detect_inverter
-xlq reset held_b held vdd vss detect_latch_nor
-xlb stop held held_b vdd vss detect_latch_nor
+* reset seen in this conversion, so the arming waits for this conversion's reset to end
+xseenp1 seen_mid amplify_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xseenp2 seen seen_b seen_mid vdd sg13_lv_pmos w=1u l=0.13u
+xseenn1 seen amplify_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xseenn2 seen seen_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xseenp3 seen_b_mid reset vdd vdd sg13_lv_pmos w=1u l=0.13u
+xseenp4 seen_b seen seen_b_mid vdd sg13_lv_pmos w=1u l=0.13u
+xseenn3 seen_b reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xseenn4 seen_b seen vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 2u/1u: drives the two 12u armed pull-down gates
+xarmedp armed armed_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xarmedn armed armed_b vss vss sg13_lv_nmos w=1u l=0.13u
+xamplifyp amplify_b amplify vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xamplifyn amplify_b amplify vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* enables: amplify delayed past the reference step, and not yet latched
-* 4u/2u: amplify_b drives the tail NOR stack
-xda1p amplify_b amplify vdd vdd sg13_lv_pmos w=4u l=0.13u
-xda1n amplify_b amplify vss vss sg13_lv_nmos w=2u l=0.13u
-* minimum gates: delay past the reference step, light loads
-xda2 amplify_b amplify_d vdd vss detect_inverter
-xen1 amplify_d held_b running_b vdd vss detect_nand2
-xen2 running_b running vdd vss detect_inverter
-xen3 running zero header_b vdd vss detect_nor2
+* reset-dominant latch: set by the trip, cleared in the output reset and while amplify is low
+xlatchp1 stop_b_mid trip vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlatchp2 stop_b stop stop_b_mid vdd sg13_lv_pmos w=1u l=0.13u
+xlatchn1 stop_b trip vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlatchn2 stop_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlatchp3 stop_mid clear vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlatchp4 stop stop_b stop_mid vdd sg13_lv_pmos w=1u l=0.13u
+xlatchn3 stop clear vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlatchn4 stop stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* clear until armed and while amplify is low
+xclearp1 clear armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xclearp2 clear amplify vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xclearn1 clear armed clear_mid vss sg13_lv_nmos w=1u l=0.13u
+xclearn2 clear_mid amplify vss vss sg13_lv_nmos w=1u l=0.13u
 
-* tail gate: high while amplifying, pulled low by stop directly
-* 12u series PMOS: tail gate up in 60 ps; 16u NMOS: down in 30 ps
-xtpa tail_a held vdd vdd sg13_lv_pmos w=12u l=0.13u
-xtpb tail_b stop tail_a vdd sg13_lv_pmos w=12u l=0.13u
-xtpc tail amplify_b tail_b vdd sg13_lv_pmos w=12u l=0.13u
-* 1u: hold the tail low in reset and after the latch sets, no speed needed
-xtna tail amplify_b vss vss sg13_lv_nmos w=1u l=0.13u
-xtnb tail stop vss vss sg13_lv_nmos w=16u l=0.13u
-xtnc tail held vss vss sg13_lv_nmos w=1u l=0.13u
+* tail and cascode drive: pulled up from the amplify edge until the latch holds the stop
+* The latch output, not the trip, gates the pull-ups, because the trip may still be high from the last
+* conversion when amplify rises.
+xrisep1 rise_b amplify vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrisep2 rise_b halted_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrisen1 rise_b amplify rise_mid vss sg13_lv_nmos w=3u l=0.13u
+xrisen2 rise_mid halted_b vss vss sg13_lv_nmos w=3u l=0.13u
+xhaltedp halted_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhaltedn halted_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrunp run rise_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrunn run rise_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* cascode line to vcmi, so the line's reset draws no charge from vcmi
-* 12u: line down by 0.4 V within 30 ps
-xls cascode stop vcmi vss sg13_lv_nmos w=12u l=0.13u
-* 1u: holds the line once the stop driver has moved it
-xlh cascode held vcmi vss sg13_lv_nmos w=1u l=0.13u
+* tail: pulled down by the trip directly
+* 6u up: 60 fF to VDD/2 within 40 ps of the amplify edge; 12u stacked down: under 25 ps at the stop
+xtailup tail rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 0.3u/0.5u keeper: weak against the trip pull-down, holds the tail through the integration
+xtailkeep1 tail_keep stop vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xtailkeep2 tail amplify_b tail_keep vdd sg13_lv_pmos w=0.3u l=0.5u
+* The trip pull-downs are armed after the reference step, so they never fight the pull-ups.
+xtailtrip tail trip tail_armed vss sg13_lv_nmos w=12u l=0.13u ng=2
+xtailarmed tail_armed armed vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xtailstop tail stop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtailidle tail amplify_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* ready once the latch holds the tail and line down
-* 2u/1u: drives the ready line to the next stage
-xrdp ready held_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrdn ready held_b vss vss sg13_lv_nmos w=1u l=0.13u
+* cascode drive, same timing as the tail
+* 6u up: the step capacitor settles before the reset ends; 12u stacked down: the line steps down within 25 ps
+xcascodeup cascode rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 1u/0.5u keeper: holds the plate against the line's droop as the cascodes turn on
+xcascodekeep1 cascode_keep stop vdd vdd sg13_lv_pmos w=1u l=0.5u
+xcascodekeep2 cascode amplify_b cascode_keep vdd sg13_lv_pmos w=1u l=0.5u
+xcascodetrip cascode trip cascode_armed vss sg13_lv_nmos w=12u l=0.13u ng=2
+xcascodearmed cascode_armed armed vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xcascodestop cascode stop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcascodeidle cascode amplify_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ready once tail and cascode are both low and the latch holds the stop
+* skewed NOR trips near 0.1 VDD; 2u/1u driver for about 20 fF of stage-2 input
+xlowp1 low_mid tail vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xlowp2 low cascode low_mid vdd sg13_lv_pmos w=0.5u l=0.13u
+xlown1 low tail vss vss sg13_lv_nmos w=2u l=0.13u
+xlown2 low cascode vss vss sg13_lv_nmos w=2u l=0.13u
+xreadyp1 ready_b low vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xreadyp2 ready_b stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xreadyn1 ready_b low ready_mid vss sg13_lv_nmos w=0.5u l=0.13u
+xreadyn2 ready_mid stop vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreadyp ready ready_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xreadyn ready ready_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends cm_detect
-
-.subckt detect_nand2 a b out vdd vss
-* 1u stacked NMOS against 1u PMOS for equal edges
-xpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna out a mid vss sg13_lv_nmos w=1u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
-.ends detect_nand2

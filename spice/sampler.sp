@@ -1,93 +1,78 @@
 * Bottom-plate sampler
 
-.subckt sampler_bootstrap phase phase_b line top bottom vcm vdd vss wpass=8u wlevel=8u wground=4u wpull=4u
-
-* The line sits near vcm + 0.8 VDD while the phase is high, so a switch on it gets about
-* 0.8 VDD of gate drive at mid-rail and no oxide sees more than VDD.
-
-* recharge of the bootstrap capacitor to VDD while the phase is low
-* 4u: recharges 0.56 pF to within 10 mV of VDD in the 2 ns low phase at ss cold
-xcharge top line vdd top sg13_lv_pmos w=4u l=0.13u
-* wground: holds the bottom plate while the line takes its first charge
-xground bottom release vss vss sg13_lv_nmos w={wground} l=0.13u
-
-* Hold the bottom plate at ground for two gate delays after turn-on, so the first charge
-* of the line comes from the top plate instead of pulling the bottom plate below ground.
-* near-minimum inverters: about 100 ps at ss cold
-xdelay1p delayed phase_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdelay1n delayed phase_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdelay2p release delayed vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdelay2n release delayed vss vss sg13_lv_nmos w=0.75u l=0.13u
-
-* pass from the top plate to the line
-* wpass: about 0.45 of the switch width it drives
-xpass line gate top top sg13_lv_pmos w={wpass} l=0.13u ng=2
-* 0.3u/0.3u: weak, so the enable device overrides it at turn-on
-xgateoff gate line top top sg13_lv_pmos w=0.3u l=0.3u
-* 0.5u: keeps the pass device off through the low phase with little crowbar at turn-on
-xgatehigh gate phase vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* 2u: pulls the pass gate to the bottom plate within 20 ps
-xgateon gate phase bottom vss sg13_lv_nmos w=2u l=0.13u
-
-* bottom plate to vcm while on
-* wlevel: lifts the bottom plate to vcm within 150 ps at ss cold
-xlevel bottom line vcm vss sg13_lv_nmos w={wlevel} l=0.13u ng=2
-
-* line pull-down, cascoded because the line sits above VDD
-* wpull: line below the switch threshold within 50 ps
-xcascode line vdd clamp vss sg13_lv_nmos w={wpull} l=0.13u
-xoff clamp phase_b vss vss sg13_lv_nmos w={wpull} l=0.13u
-
-.ends sampler_bootstrap
-
-.subckt sampler inp inn vcm vcmi gate_p gate_n sample sample_b sample_early amplify amplify_b vdd vss
+.subckt sampler inp inn vcm vtop gate_p gate_n sample sample_b sample_early amplify amplify_b vdd vss
 
 * sample capacitors, top plate on the gate
-* 28.3u square, 1.2 pF: alpha about 0.55 against the pair and the gate boost
-xcsp gate_p bottom_p cap_cmim w=28.3u l=28.3u
-xcsn gate_n bottom_n cap_cmim w=28.3u l=28.3u
+* 22.3u square, 0.75 pF: alpha about 0.8 against the pair
+xcsp gate_p bottom_p cap_cmim w=22.3u l=22.3u
+xcsn gate_n bottom_n cap_cmim w=22.3u l=22.3u
 
-* estimated wiring and bottom-plate parasitics
-* 20 fF bottom plate and route, 10 fF route to the pair
-xwirebp bottom_p vss cparasitic c=20f
-xwirebn bottom_n vss cparasitic c=20f
-xwiregp gate_p vss cparasitic c=10f
-xwiregn gate_n vss cparasitic c=10f
+* plate and route parasitics
+xwirebp bottom_p vss cparasitic c=15f
+xwirebn bottom_n vss cparasitic c=15f
+xwiregp gate_p vss cparasitic c=3f
+xwiregn gate_n vss cparasitic c=3f
 
-* top-plate switches to vcmi, opened by sample_early
-* vcmi is at most 0.45 V, so a plain NMOS keeps 0.15 V of overdrive at ss cold once L is 0.25 um.
-* 31.5u/0.25u, odd fingers: 70 ohm a side for the differential charge at ss cold, equal junctions on both gates
-xtopshort gate_p sample_early gate_n vss sg13_lv_nmos w=31.5u l=0.25u ng=7
-* 5u/0.25u: sets the common mode, which needs far less settling
-xtopp gate_p sample_early vcmi vss sg13_lv_nmos w=5u l=0.25u ng=2
-xtopn gate_n sample_early vcmi vss sg13_lv_nmos w=5u l=0.25u ng=2
+* Every switch gate is a kicked line. While its switch is off, a small restore device holds the
+* line at the level that switch passes (vtop or vcm), and a MIM capacitor from the phase pin
+* lifts it by about 0.9 VDD. Each switch so gets about 0.9 VDD of gate drive at any vtop and
+* corner, the drive charge comes from the phase pin, and vdd carries no current. sample_b
+* and amplify_b are not used.
 
-* input switches on a bootstrapped line
-* 33u/0.13u: 75 ohm at ss cold, 0.2 V overdrive with the input at vcm + 50 mV
-xinp bottom_p sample_line inp vss sg13_lv_nmos w=33u l=0.13u ng=6
-xinn bottom_n sample_line inn vss sg13_lv_nmos w=33u l=0.13u ng=6
-* 19.3u square, 0.56 pF: six times the 93 fF line
-xsamplecap sample_top sample_bottom cap_cmim w=19.3u l=19.3u
-* pass and level 14u, ground 4u, pull-down 5u
-xsampleboot sample sample_b sample_line sample_top sample_bottom vcm vdd vss sampler_bootstrap
-+ wpass=14u wlevel=14u wground=4u wpull=5u
+* top plates joined and to vtop
+* 20u, five fingers: 20 ohm of the 60 ohm tracking loop, equal junctions on both gates
+xtopshort gate_p top_line gate_n vss sg13_lv_nmos w=20u l=0.13u ng=5
+* 2u: the plates follow the vtop step to within about 8 mV
+xtopp gate_p top_line vtop vss sg13_lv_nmos w=2u l=0.13u
+xtopn gate_n top_line vtop vss sg13_lv_nmos w=2u l=0.13u
+* 17u square, 0.43 pF: nine times the line
+xtopkick top_line top_kick cap_cmim w=17u l=17u
+xtoprestore top_line restore_line vtop vss sg13_lv_nmos w=0.6u l=0.13u
 
-* bottom plates to vcm on a bootstrapped line
-* 8u/0.13u each and a 10.5u short with odd fingers: 95 ohm a side differential at ss cold
-xholdp bottom_p amplify_line vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
-xholdn bottom_n amplify_line vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
-xholdshort bottom_p amplify_line bottom_n vss sg13_lv_nmos w=10.5u l=0.13u ng=3
-* 13.9u square, 0.29 pF: six times the 48 fF line
-xamplifycap amplify_top amplify_bottom cap_cmim w=13.9u l=13.9u
-* pass and level 10u, ground 3u, pull-down 4u
-xamplifyboot amplify amplify_b amplify_line amplify_top amplify_bottom vcm vdd vss sampler_bootstrap
-+ wpass=10u wlevel=10u wground=3u wpull=4u
+* The top restore gets its own small line, kicked from vtop with the hold line. Gated by the hold
+* line, it would leak 0.2 uA at fast (vcm 0.33 V above vtop) through a clock stop low, and its
+* oxide would see more than VDD + 10 % there.
+* 4u square, 24 fF: nine times the restore gate and route
+xrestorekick restore_line hold_kick cap_cmim w=4u l=4u
+xrestorerestore restore_line top_line vtop vss sg13_lv_nmos w=0.3u l=0.13u
 
-* bootstrap plate and well wiring
-* 5 fF each
-xwirest sample_top vss cparasitic c=5f
-xwiresb sample_bottom vss cparasitic c=5f
-xwireat amplify_top vss cparasitic c=5f
-xwireab amplify_bottom vss cparasitic c=5f
+* The kick resistors delay the top line by about 30 ps at typical and so move the opening later
+* by about the tracking lag of the loop (60 ohm into 0.75 pF). The input line gets the same delay,
+* so that the input switches still open after the top plates.
+* 2u by 7.8u rppd, about 1 kohm
+xtopdelay sample_early top_kick vss rppd w=2u l=7.8u
+
+* input switches
+* 24u: 40 ohm each at typical
+xinp bottom_p input_line inp vss sg13_lv_nmos w=24u l=0.13u ng=4
+xinn bottom_n input_line inn vss sg13_lv_nmos w=24u l=0.13u ng=4
+* 24u square, 0.86 pF: eleven times the line
+xinputkick input_line input_kick cap_cmim w=24u l=24u
+* 2u by 3.2u rppd, about 450 ohm
+xinputdelay sample input_kick vss rppd w=2u l=3.2u
+* 0.8u: returns the line to vcm within the amplify phase
+xinputrestore input_line hold_line vcm vss sg13_lv_nmos w=0.8u l=0.13u
+
+* bottom plates to vcm
+* 12u, three fingers: input switch injection settled to 1 mV within 150 ps at slow
+xholdp bottom_p hold_line vcm vss sg13_lv_nmos w=12u l=0.13u ng=3
+xholdn bottom_n hold_line vcm vss sg13_lv_nmos w=12u l=0.13u ng=3
+* 17.5u square, 0.46 pF: twelve times the line
+xholdkick hold_line hold_kick cap_cmim w=17.5u l=17.5u
+xholdrestore hold_line input_line vcm vss sg13_lv_nmos w=0.6u l=0.13u
+* The hold line lags amplify by about 15 ps, so that at fast transistors with slow passives the
+* bottom plates leave the input only after the top plates have opened.
+* 2u by 2.6u rppd, about 370 ohm
+xholddelay amplify hold_kick vss rppd w=2u l=2.6u
+
+* line route and kick plate parasitics
+* The kick plates are Metal5 over substrate, 7.1 aF/um2 and 27.5 aF/um, plus 2 fF of route.
+xwiretop top_line vss cparasitic c=3f
+xwireinput input_line vss cparasitic c=3f
+xwirehold hold_line vss cparasitic c=3f
+xwirerestore restore_line vss cparasitic c=1f
+xplatetop top_kick vss cparasitic c=6f
+xplateinput input_kick vss cparasitic c=9f
+xplatehold hold_kick vss cparasitic c=7f
 
 .ends sampler

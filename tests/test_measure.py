@@ -74,16 +74,17 @@ def test_small_and_large_rejects_a_swapped_sign():
 
 
 def test_offset_known_answer():
-    wave = synthetic([0.0, 0.0, 0.0, 0.004, 0.0], gain=16.0, output_offset=16.0 * 0.0015)
+    wave = synthetic([0.0] * offset.WARMUP + [0.004, 0.0], gain=16.0, output_offset=16.0 * 0.0015)
     result = offset.figures(wave, VDD)
     assert result["offset_mv"] == pytest.approx(1.5, rel=1e-4)
     assert result["offset_gain"] == pytest.approx(16.0, rel=1e-6)
 
 
 def test_droop_takes_the_larger_magnitude_in_either_order():
-    for inputs in ([0, 0, 0, 0.033, -0.033], [0, 0, 0, 0.02, -0.033]):
+    for held in ([0.033, -0.033], [0.02, -0.033], [0.033, -0.02]):
+        inputs = [0.0] * droop.WARMUP + held
         wave = synthetic(inputs, gain=16.0, decay=0.002, tail=-0.5e-9)
-        expected = max(abs(16 * value) for value in inputs[3:]) * 0.002 * 2 * 1e3
+        expected = max(abs(16 * value) for value in held) * 0.002 * 2 * 1e3
         assert droop.figures(wave, VDD)["droop_mv"] == pytest.approx(expected, rel=0.02)
 
 
@@ -102,12 +103,33 @@ def test_window_weighting_of_an_integrated_white_noise():
     assert variance == pytest.approx(2 * math.pi**2 * amplitude**2 * window, rel=0.01)
 
 
-def test_input_referred_noise_scales_with_the_window_gain():
-    transfer = 1 / (2 * math.pi * noise.TRANSFER_HZ * 2e-9 * 0.5)
-    assert noise.input_referred(4e-6, 0.5, transfer, 2e-9) == pytest.approx(2e-3, rel=1e-9)
-    assert noise.input_referred(4e-6, 0.5, transfer, 4e-9) == pytest.approx(1e-3, rel=1e-9)
+def test_input_referred_noise_divides_by_the_windowed_gain():
+    assert noise.input_referred(4e-6, 0.5, 2.0) == pytest.approx(2e-3, rel=1e-9)
+    assert noise.input_referred(4e-6, 0.5, 4.0) == pytest.approx(1e-3, rel=1e-9)
     with pytest.raises(MeasureError):
-        noise.input_referred(4e-6, -0.5, transfer, 2e-9)
+        noise.input_referred(4e-6, -0.5, 2.0)
+
+
+def test_noise_devices_are_the_names_that_others_extend():
+    spectra = {"onoise_spectrum": 1, "onoise_m.x1.m1": 2, "onoise_m.x1.m1_id": 3, "onoise_m.x1.m1_flicker": 4,
+               "onoise_r.x2.r1": 5, "onoise_r.x2.r1_thermal": 6}
+    assert noise.devices(spectra) == {"m.x1.m1": 2, "r.x2.r1": 5}
+
+
+def test_noise_spectra_must_be_readable(tmp_path):
+    path = tmp_path / "noise.dat"
+    with pytest.raises(MeasureError, match="missing"):
+        noise.read_spectra(path)
+    rows = "".join(f" {1e6 * (k + 1):g} {1e6 * (k + 1):g} 1e-9 2e-9\n" for k in range(12))
+    path.write_text(" frequency frequency onoise_spectrum onoise_m.x1.m1\n" + rows)
+    frequency, spectra = noise.read_spectra(path)
+    assert len(frequency) == 12 and set(spectra) == {"onoise_spectrum", "onoise_m.x1.m1"}
+    path.write_text(" frequency frequency onoise_m.x1.m1\n" + rows.replace(" 1e-9 2e-9", " 2e-9"))
+    with pytest.raises(MeasureError, match="onoise_spectrum"):
+        noise.read_spectra(path)
+    path.write_text(" frequency frequency onoise_spectrum onoise_m.x1.m1\n" + rows.replace("2e-9", "x", 1))
+    with pytest.raises(MeasureError, match="unreadable"):
+        noise.read_spectra(path)
 
 
 def test_sample_noise_known_answer():
@@ -146,3 +168,12 @@ def test_noise_values_must_be_complete(tmp_path):
     values.write_text("alpha = 0.6\ngain = x\n")
     with pytest.raises(MeasureError, match="unreadable"):
         noise.read_values(values)
+
+
+def test_conversions_skip_a_warm_up_without_ready():
+    wave = synthetic([0.0, 0.0, 0.004, -0.004], gain=16.0)
+    wave["ready"][wave["time"] < 9e-9] = 0.0
+    with pytest.raises(MeasureError, match="ready never rose"):
+        conversions(wave, VDD, 4)
+    found = conversions(wave, VDD, 2, skip=2)
+    assert [round(c.sampled * 1e3, 6) for c in found] == [4.0, -4.0]

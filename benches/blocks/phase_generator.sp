@@ -1,135 +1,225 @@
-phase generator block bench
+Phase generator block bench
 .include ../../spice/phase_generator.sp
 
-* Supply
+* drive the supply
 vsupply vdd 0 {vdd}
 
-* Clock, high until 0.5 ns, four conversions from 2 ns, then stopped high from 18 ns and low from 48 ns
-* Starting high keeps the speed latches transparent, so the operating point is unique.
-vstart ckgen ckhold PWL(0 {vdd} 0.475n {vdd} 0.525n 0)
-vhold ckhold ckrun PULSE(0 {vdd} 17.975n 50p 50p 29.95n 100n 1)
-vrun ckrun 0 PULSE(0 {vdd} 1.975n 50p 50p 1.95n 4n 4)
-rclk ckgen clk 100
+* Build the clock from segments in series, each high only while the others are low.
+* The segments give four steady periods, a 1 us stop high, two periods, a 1 us stop low,
+* two periods, three periods at 40% duty and four at 60% duty.
+vsteady clock_1 0 PULSE(0 {vdd} 1.975n 50p 50p 1.95n 4n 4)
+vstophigh clock_2 clock_1 PULSE(0 {vdd} 17.975n 50p 50p 999.95n 2000n 1)
+vafterhigh clock_3 clock_2 PULSE(0 {vdd} 1019.975n 50p 50p 1.95n 4n 2)
+vafterlow clock_4 clock_3 PULSE(0 {vdd} 2025.975n 50p 50p 1.95n 4n 2)
+vduty40 clock_5 clock_4 PULSE(0 {vdd} 2033.975n 50p 50p 1.55n 4n 3)
+vduty60 clock_source clock_5 PULSE(0 {vdd} 2045.975n 50p 50p 2.35n 4n 4)
+rclock clock_source clk 100
 
-xdut clk sample sample_b sample_early amplify amplify_b boost reset_b bias zero vdd 0 phase_generator
+xdut clk sample sample_b sample_early amplify amplify_b output_reset_b bias vdd 0 phase_generator
 
-* Switch-gate loads, each returned through its own sense source
-xcsample sample rsample cap_cmim w=8.11u l=8.11u
-vlsample rsample 0 0
-xcsample_b sample_b rsample_b cap_cmim w=8.11u l=8.11u
-vlsample_b rsample_b 0 0
-xcsample_early sample_early rsample_early cap_cmim w=6.27u l=6.27u
-vlsample_early rsample_early 0 0
-xcamplify amplify ramplify cap_cmim w=6.27u l=6.27u
-vlamplify ramplify 0 0
-xcamplify_b amplify_b ramplify_b cap_cmim w=6.27u l=6.27u
-vlamplify_b ramplify_b 0 0
-xcboost boost rboost cap_cmim w=16.27u l=16.27u
-vlboost rboost 0 0
-xcreset_b reset_b rreset_b cap_cmim w=9.95u l=9.95u
-vlreset_b rreset_b 0 0
-xcbias bias rbias cap_cmim w=4.42u l=4.42u
-vlbias rbias 0 0
-xczero zero rzero cap_cmim w=4.42u l=4.42u
-vlzero rzero 0 0
+* Load each output with a MIM of the estimated input (15, 12, 15, 30, 12, 40 and 10 fF at typical).
+* Each load returns through its own sense source, so the charge it draws can be integrated.
+xcsample sample lsample cap_cmim w=3.11u l=3.11u
+vlsample lsample 0 0
+xcsampleb sample_b lsampleb cap_cmim w=2.78u l=2.78u
+vlsampleb lsampleb 0 0
+xcearly sample_early learly cap_cmim w=3.11u l=3.11u
+vlearly learly 0 0
+xcamplify amplify lamplify cap_cmim w=4.42u l=4.42u
+vlamplify lamplify 0 0
+xcamplifyb amplify_b lamplifyb cap_cmim w=2.78u l=2.78u
+vlamplifyb lamplifyb 0 0
+xcreset output_reset_b lreset cap_cmim w=5.11u l=5.11u
+vlreset lreset 0 0
+xcbias bias lbias cap_cmim w=2.53u l=2.53u
+vlbias lbias 0 0
 
-* The slow corner finds no operating point without a shunt; 1 Tohm a node adds about 0.1 nA of idle current.
-.option method=gear reltol=1e-4 rshunt=1e12
-.tran 2p 78n
+.option method=gear reltol=1e-4
 
-* Third conversion: clock rises at 10 ns, falls at 12 ns, rises again at 14 ns
-.meas tran t_clk_rise when v(clk)='vdd/2' rise=1 td=9.5n
-.meas tran t_clk_fall when v(clk)='vdd/2' fall=1 td=11.5n
-.meas tran t_clk_next when v(clk)='vdd/2' rise=1 td=13.5n
-.meas tran t_early_fall when v(sample_early)='vdd/2' fall=1 td=9.5n
-.meas tran t_early_rise when v(sample_early)='vdd/2' rise=1 td=11.5n
-.meas tran t_sample_fall when v(sample)='vdd/2' fall=1 td=9.5n
-.meas tran t_sample_rise when v(sample)='vdd/2' rise=1 td=11.5n
-.meas tran t_sampleb_rise when v(sample_b)='vdd/2' rise=1 td=9.5n
-.meas tran t_sampleb_fall when v(sample_b)='vdd/2' fall=1 td=11.5n
-.meas tran t_amp_rise when v(amplify)='vdd/2' rise=1 td=9.5n
-.meas tran t_amp_fall when v(amplify)='vdd/2' fall=1 td=11.5n
-.meas tran t_ampb_fall when v(amplify_b)='vdd/2' fall=1 td=9.5n
-.meas tran t_ampb_rise when v(amplify_b)='vdd/2' rise=1 td=11.5n
-.meas tran t_boost_rise when v(boost)='vdd/2' rise=1 td=9.5n
-.meas tran t_boost_fall when v(boost)='vdd/2' fall=1 td=11.5n
-.meas tran t_reset_rise when v(reset_b)='vdd/2' rise=1 td=9.5n
-.meas tran t_reset_fall when v(reset_b)='vdd/2' fall=1 td=11.5n
-.meas tran t_reset_next when v(reset_b)='vdd/2' rise=1 td=13.5n
-.meas tran t_bias_rise when v(bias)='vdd/2' rise=1 td=11.5n
-.meas tran t_bias_fall when v(bias)='vdd/2' fall=1 td=11.5n
-.meas tran t_zero_rise when v(zero)='vdd/2' rise=1 td=11.5n
-.meas tran t_zero_fall when v(zero)='vdd/2' fall=1 td=11.5n
+.control
+* save the outputs and the sense currents
+save clk sample sample_b sample_early amplify amplify_b output_reset_b bias vdd
++ i(vsupply) i(vsteady) i(vlsample) i(vlsampleb) i(vlearly) i(vlamplify) i(vlamplifyb) i(vlreset) i(vlbias)
+tran 2p 2059n 0 10p
 
-* Rising clock: early opens, then sample, then amplify closes
-.meas tran clk_to_sample_ps param='(t_sample_fall-t_clk_rise)*1e12'
-.meas tran clk_to_amplify_ps param='(t_amp_rise-t_clk_rise)*1e12'
-.meas tran early_lead_ps param='(min(t_sample_fall,t_sampleb_rise)-t_early_fall)*1e12'
-.meas tran nonoverlap_sample_amplify_ps param='(min(t_amp_rise,t_ampb_fall)-max(t_sample_fall,t_sampleb_rise))*1e12'
-.meas tran reset_lead_ps param='(min(t_amp_rise,t_ampb_fall)-t_reset_rise)*1e12'
-.meas tran boost_rise_skew_ps param='abs(t_boost_rise-t_amp_rise)*1e12'
-.meas tran amplify_b_skew_ps param='max(abs(t_ampb_fall-t_amp_rise),abs(t_ampb_rise-t_amp_fall))*1e12'
-.meas tran sample_b_skew_ps param='max(abs(t_sampleb_rise-t_sample_fall),abs(t_sampleb_fall-t_sample_rise))*1e12'
+* measure at half the supply
+let supply = v(vdd)[0]
+let half = supply/2
+set level = "$&half"
 
-* Falling clock: amplify opens, then reset, sample and early close
-.meas tran amplify_fall_delay_ps param='(min(t_amp_fall,t_ampb_rise)-t_clk_fall)*1e12'
-.meas tran nonoverlap_amplify_sample_ps param='(min(t_sample_rise,t_sampleb_fall)-max(t_amp_fall,t_ampb_rise))*1e12'
-.meas tran early_lag_ps param='(t_early_rise-max(t_sample_rise,t_sampleb_fall))*1e12'
-.meas tran reset_lag_ps param='(t_reset_fall-max(t_amp_fall,t_ampb_rise))*1e12'
-.meas tran boost_fall_skew_ps param='abs(t_boost_fall-t_amp_fall)*1e12'
+* integrate supply, load and clock charge over the steady period from 13.9 ns
+meas tran charge_supply integ i(vsupply) from=13.9n to=17.9n > /dev/null
+let delivered = -i(vsteady) * (-i(vsteady) gt 0)
+meas tran charge_clock integ delivered from=13.9n to=17.9n > /dev/null
+let charge_loads = 0
+foreach load vlsample vlsampleb vlearly vlamplify vlamplifyb vlreset vlbias
+  let drawn = i($load) * (i($load) gt 0)
+  meas tran charge_load integ drawn from=13.9n to=17.9n > /dev/null
+  let charge_loads = charge_loads + charge_load
+end
+let energy_fj = -charge_supply*supply*1e15
+let load_energy_fj = charge_loads*supply*1e15
+let own_energy_fj = energy_fj - load_energy_fj
+let clock_input_ff = charge_clock/supply*1e15
+echo "energy_fj = $&energy_fj"
+echo "load_energy_fj = $&load_energy_fj"
+echo "own_energy_fj = $&own_energy_fj"
+echo "clock_input_ff = $&clock_input_ff"
 
-* Pulses in the clock-low half
-.meas tran bias_width_ps param='(t_bias_fall-t_bias_rise)*1e12'
-.meas tran bias_start_ps param='(t_bias_rise-max(t_amp_fall,t_ampb_rise))*1e12'
-.meas tran bias_end_to_clk_ps param='(t_clk_next-t_bias_fall)*1e12'
-.meas tran zero_width_ps param='(t_zero_fall-t_zero_rise)*1e12'
-.meas tran zero_start_ps param='(t_zero_rise-t_reset_fall)*1e12'
-.meas tran zero_end_to_reset_ps param='(t_reset_next-t_zero_fall)*1e12'
-.meas tran zero_end_to_clk_ps param='(t_clk_next-t_zero_fall)*1e12'
+* average the supply current over the last 100 ns of each stop
+meas tran current_high avg i(vsupply) from=917.9n to=1017.9n > /dev/null
+meas tran current_low avg i(vsupply) from=1925.9n to=2025.9n > /dev/null
+let idle_high_na = abs(current_high)*1e9
+let idle_low_na = abs(current_low)*1e9
+echo "idle_high_na = $&idle_high_na"
+echo "idle_low_na = $&idle_low_na"
 
-* Edges, 10 to 90 percent
-.meas tran boost_rise_s trig v(boost) val='0.1*vdd' rise=1 td=9.5n targ v(boost) val='0.9*vdd' rise=1 td=9.5n
-.meas tran boost_fall_s trig v(boost) val='0.9*vdd' fall=1 td=11.5n targ v(boost) val='0.1*vdd' fall=1 td=11.5n
-.meas tran reset_b_rise_s trig v(reset_b) val='0.1*vdd' rise=1 td=9.5n targ v(reset_b) val='0.9*vdd' rise=1 td=9.5n
-.meas tran reset_b_fall_s trig v(reset_b) val='0.9*vdd' fall=1 td=11.5n targ v(reset_b) val='0.1*vdd' fall=1 td=11.5n
-.meas tran sample_edge_r_s trig v(sample) val='0.1*vdd' rise=1 td=11.5n targ v(sample) val='0.9*vdd' rise=1 td=11.5n
-.meas tran sample_edge_f_s trig v(sample) val='0.9*vdd' fall=1 td=9.5n targ v(sample) val='0.1*vdd' fall=1 td=9.5n
-.meas tran sampleb_edge_r_s trig v(sample_b) val='0.1*vdd' rise=1 td=9.5n targ v(sample_b) val='0.9*vdd' rise=1 td=9.5n
-.meas tran sampleb_edge_f_s trig v(sample_b) val='0.9*vdd' fall=1 td=11.5n targ v(sample_b) val='0.1*vdd' fall=1 td=11.5n
-.meas tran early_edge_r_s trig v(sample_early) val='0.1*vdd' rise=1 td=11.5n targ v(sample_early) val='0.9*vdd' rise=1 td=11.5n
-.meas tran early_edge_f_s trig v(sample_early) val='0.9*vdd' fall=1 td=9.5n targ v(sample_early) val='0.1*vdd' fall=1 td=9.5n
-.meas tran amp_edge_r_s trig v(amplify) val='0.1*vdd' rise=1 td=9.5n targ v(amplify) val='0.9*vdd' rise=1 td=9.5n
-.meas tran amp_edge_f_s trig v(amplify) val='0.9*vdd' fall=1 td=11.5n targ v(amplify) val='0.1*vdd' fall=1 td=11.5n
-.meas tran ampb_edge_r_s trig v(amplify_b) val='0.1*vdd' rise=1 td=11.5n targ v(amplify_b) val='0.9*vdd' rise=1 td=11.5n
-.meas tran ampb_edge_f_s trig v(amplify_b) val='0.9*vdd' fall=1 td=9.5n targ v(amplify_b) val='0.1*vdd' fall=1 td=9.5n
-.meas tran bias_edge_r_s trig v(bias) val='0.1*vdd' rise=1 td=11.5n targ v(bias) val='0.9*vdd' rise=1 td=11.5n
-.meas tran bias_edge_f_s trig v(bias) val='0.9*vdd' fall=1 td=11.5n targ v(bias) val='0.1*vdd' fall=1 td=11.5n
-.meas tran zero_edge_r_s trig v(zero) val='0.1*vdd' rise=1 td=11.5n targ v(zero) val='0.9*vdd' rise=1 td=11.5n
-.meas tran zero_edge_f_s trig v(zero) val='0.9*vdd' fall=1 td=11.5n targ v(zero) val='0.1*vdd' fall=1 td=11.5n
-.meas tran boost_rise_ps param='boost_rise_s*1e12'
-.meas tran boost_fall_ps param='boost_fall_s*1e12'
-.meas tran reset_b_rise_ps param='reset_b_rise_s*1e12'
-.meas tran reset_b_fall_ps param='reset_b_fall_s*1e12'
-.meas tran other_edge_ps param='max(max(max(max(sample_edge_r_s,sample_edge_f_s),max(sampleb_edge_r_s,sampleb_edge_f_s)),max(max(early_edge_r_s,early_edge_f_s),max(amp_edge_r_s,amp_edge_f_s))),max(max(ampb_edge_r_s,ampb_edge_f_s),max(max(bias_edge_r_s,bias_edge_f_s),max(zero_edge_r_s,zero_edge_f_s))))*1e12'
+* check that the output reset stays high and the bias pulse ends while the clock is stopped
+meas tran reset_min_high min v(output_reset_b) from=30n to=1017.9n > /dev/null
+meas tran reset_min_low min v(output_reset_b) from=1030n to=2025.9n > /dev/null
+meas tran bias_max_high max v(bias) from=30n to=1017.9n > /dev/null
+meas tran bias_max_low max v(bias) from=1030n to=2025.9n > /dev/null
+let stopped_reset_min_v = min(reset_min_high, reset_min_low)
+let stopped_bias_max_v = max(bias_max_high, bias_max_low)
+echo "stopped_reset_min_v = $&stopped_reset_min_v"
+echo "stopped_bias_max_v = $&stopped_bias_max_v"
+meas tran stop_bias_rise when v(bias)=$level rise=1 td=1025.5n > /dev/null
+meas tran stop_bias_fall when v(bias)=$level fall=1 td=1025.5n > /dev/null
+let stop_low_bias_width_ps = (stop_bias_fall - stop_bias_rise)*1e12
+echo "stop_low_bias_width_ps = $&stop_low_bias_width_ps"
+meas tran first_bias_rise when v(bias)=$level rise=1 td=1017.5n > /dev/null
+meas tran first_bias_fall when v(bias)=$level fall=1 td=1017.5n > /dev/null
+let first_after_stop_high_bias_width_ps = (first_bias_fall - first_bias_rise)*1e12
+echo "first_after_stop_high_bias_width_ps = $&first_after_stop_high_bias_width_ps"
 
-* Energy over one steady period, total and into the loads
-.meas tran charge_supply integ i(vsupply) from=9.9n to=13.9n
-.meas tran q_sample integ par('max(i(vlsample),0)') from=9.9n to=13.9n
-.meas tran q_sample_b integ par('max(i(vlsample_b),0)') from=9.9n to=13.9n
-.meas tran q_sample_early integ par('max(i(vlsample_early),0)') from=9.9n to=13.9n
-.meas tran q_amplify integ par('max(i(vlamplify),0)') from=9.9n to=13.9n
-.meas tran q_amplify_b integ par('max(i(vlamplify_b),0)') from=9.9n to=13.9n
-.meas tran q_boost integ par('max(i(vlboost),0)') from=9.9n to=13.9n
-.meas tran q_reset_b integ par('max(i(vlreset_b),0)') from=9.9n to=13.9n
-.meas tran q_bias integ par('max(i(vlbias),0)') from=9.9n to=13.9n
-.meas tran q_zero integ par('max(i(vlzero),0)') from=9.9n to=13.9n
-.meas tran energy_fj param='-charge_supply*vdd*1e15'
-.meas tran load_energy_fj param='(q_sample+q_sample_b+q_sample_early+q_amplify+q_amplify_b+q_boost+q_reset_b+q_bias+q_zero)*vdd*1e15'
-.meas tran own_energy_fj param='energy_fj-load_energy_fj'
+* find the slowest 10-90% edge of any output in the steady conversion
+let low_level = 0.1*supply
+let high_level = 0.9*supply
+set low = "$&low_level"
+set high = "$&high_level"
+let slowest_edge_ps = 0
+foreach node sample sample_b sample_early amplify amplify_b output_reset_b bias
+  meas tran edge_rise trig v($node) val=$low rise=1 td=13.5n targ v($node) val=$high rise=1 td=13.5n > /dev/null
+  meas tran edge_fall trig v($node) val=$high fall=1 td=13.5n targ v($node) val=$low fall=1 td=13.5n > /dev/null
+  let slowest_edge_ps = max(slowest_edge_ps, max(edge_rise, edge_fall)*1e12)
+end
+echo "slowest_edge_ps = $&slowest_edge_ps"
 
-* Supply current with the clock stopped
-.meas tran current_high avg i(vsupply) from=38n to=47.9n
-.meas tran current_low avg i(vsupply) from=68n to=77.9n
-.meas tran idle_high_na param='abs(current_high)*1e9'
-.meas tran idle_low_na param='abs(current_low)*1e9'
+* Measure one conversion in each segment. The clock rises at rise_at, falls at fall_at
+* and rises again at next_at.
+foreach segment 0 1 2 3 4
+  if $segment = 0
+    set prefix = ""
+    set rise_at = 14n
+    set fall_at = 16n
+    set next_at = 18n
+  end
+  if $segment = 1
+    set prefix = "first_after_stop_high_"
+    set rise_at = 1020n
+    set fall_at = 1022n
+    set next_at = 1024n
+  end
+  if $segment = 2
+    set prefix = "first_after_stop_low_"
+    set rise_at = 2026n
+    set fall_at = 2028n
+    set next_at = 2030n
+  end
+  if $segment = 3
+    set prefix = "duty40_"
+    set rise_at = 2042n
+    set fall_at = 2043.6n
+    set next_at = 2046n
+  end
+  if $segment = 4
+    set prefix = "duty60_"
+    set rise_at = 2054n
+    set fall_at = 2056.4n
+    set next_at = 2058n
+  end
+  let rise_from = $rise_at - 0.5n
+  let fall_from = $fall_at - 0.5n
+  let next_from = $next_at - 0.5n
+  set rise_td = "$&rise_from"
+  set fall_td = "$&fall_from"
+  set next_td = "$&next_from"
+
+  * Clear the previous segment's edges, since a failed measure keeps its old value.
+  unlet t_clk_rise t_early_fall t_sample_fall t_sampleb_rise t_amp_rise t_ampb_fall t_reset_fall t_reset_rise
+  unlet t_clk_fall t_amp_fall t_ampb_rise t_early_rise t_sample_rise t_sampleb_fall t_bias_rise t_bias_fall t_clk_next
+
+  * time the rising-clock edges
+  meas tran t_clk_rise when v(clk)=$level rise=1 td=$rise_td > /dev/null
+  meas tran t_early_fall when v(sample_early)=$level fall=1 td=$rise_td > /dev/null
+  meas tran t_sample_fall when v(sample)=$level fall=1 td=$rise_td > /dev/null
+  meas tran t_sampleb_rise when v(sample_b)=$level rise=1 td=$rise_td > /dev/null
+  meas tran t_amp_rise when v(amplify)=$level rise=1 td=$rise_td > /dev/null
+  meas tran t_ampb_fall when v(amplify_b)=$level fall=1 td=$rise_td > /dev/null
+  meas tran t_reset_fall when v(output_reset_b)=$level fall=1 td=$rise_td > /dev/null
+  meas tran t_reset_rise when v(output_reset_b)=$level rise=1 td=$rise_td > /dev/null
+
+  * time the falling-clock edges
+  meas tran t_clk_fall when v(clk)=$level fall=1 td=$fall_td > /dev/null
+  meas tran t_amp_fall when v(amplify)=$level fall=1 td=$fall_td > /dev/null
+  meas tran t_ampb_rise when v(amplify_b)=$level rise=1 td=$fall_td > /dev/null
+  meas tran t_early_rise when v(sample_early)=$level rise=1 td=$fall_td > /dev/null
+  meas tran t_sample_rise when v(sample)=$level rise=1 td=$fall_td > /dev/null
+  meas tran t_sampleb_fall when v(sample_b)=$level fall=1 td=$fall_td > /dev/null
+  meas tran t_bias_rise when v(bias)=$level rise=1 td=$fall_td > /dev/null
+  meas tran t_bias_fall when v(bias)=$level fall=1 td=$fall_td > /dev/null
+  meas tran t_clk_next when v(clk)=$level rise=1 td=$next_td > /dev/null
+
+  let clk_to_sample_early_ps = (t_early_fall - t_clk_rise)*1e12
+  let early_to_sample_ps = (t_sample_fall - t_early_fall)*1e12
+  let sample_to_amplify_ps = (t_amp_rise - t_sample_fall)*1e12
+  let clk_to_amplify_ps = (t_amp_rise - t_clk_rise)*1e12
+  let amplify_to_reset_ps = (t_reset_fall - t_amp_rise)*1e12
+  let reset_width_ps = (t_reset_rise - t_reset_fall)*1e12
+  let amplify_to_sample_ps = (t_sample_rise - t_amp_fall)*1e12
+  let amplify_to_early_ps = (t_early_rise - t_amp_fall)*1e12
+  let clk_to_bias_ps = (t_bias_rise - t_clk_fall)*1e12
+  let bias_width_ps = (t_bias_fall - t_bias_rise)*1e12
+  let bias_end_margin_ps = (t_clk_next - t_bias_fall)*1e12
+  let clk_fall_to_amplify_ps = (t_amp_fall - t_clk_fall)*1e12
+  let clk_fall_to_early_ps = (t_early_rise - t_clk_fall)*1e12
+  let clk_fall_to_sample_ps = (t_sample_rise - t_clk_fall)*1e12
+  let sample_b_skew_ps = max(abs(t_sampleb_rise - t_sample_fall), abs(t_sampleb_fall - t_sample_rise))*1e12
+  let amplify_b_skew_ps = max(abs(t_ampb_fall - t_amp_rise), abs(t_ampb_rise - t_amp_fall))*1e12
+
+  * count the windows that must hold at every condition
+  let window_failures = (early_to_sample_ps lt 20) + (sample_to_amplify_ps lt 20) + (amplify_to_sample_ps lt 20)
+  let window_failures = window_failures + (amplify_to_early_ps lt 0) + (amplify_to_reset_ps lt 0)
+  let window_failures = window_failures + (reset_width_ps lt 150) + (reset_width_ps gt 320)
+  let window_failures = window_failures + (clk_to_bias_ps gt 100) + (bias_width_ps lt 600) + (bias_width_ps gt 1400)
+  let window_failures = window_failures + (bias_end_margin_ps lt 500)
+
+  if ($segment = 1) | ($segment = 2)
+    echo "{$prefix}clk_to_amplify_ps = $&clk_to_amplify_ps"
+    echo "{$prefix}reset_width_ps = $&reset_width_ps"
+  end
+  if $segment = 2
+    echo "{$prefix}bias_width_ps = $&bias_width_ps"
+  end
+  if ($segment = 0) | ($segment = 3) | ($segment = 4)
+    echo "{$prefix}clk_to_sample_early_ps = $&clk_to_sample_early_ps"
+    echo "{$prefix}early_to_sample_ps = $&early_to_sample_ps"
+    echo "{$prefix}sample_to_amplify_ps = $&sample_to_amplify_ps"
+    echo "{$prefix}clk_to_amplify_ps = $&clk_to_amplify_ps"
+    echo "{$prefix}amplify_to_reset_ps = $&amplify_to_reset_ps"
+    echo "{$prefix}reset_width_ps = $&reset_width_ps"
+    echo "{$prefix}amplify_to_sample_ps = $&amplify_to_sample_ps"
+    echo "{$prefix}amplify_to_early_ps = $&amplify_to_early_ps"
+    echo "{$prefix}clk_to_bias_ps = $&clk_to_bias_ps"
+    echo "{$prefix}bias_width_ps = $&bias_width_ps"
+    echo "{$prefix}bias_end_margin_ps = $&bias_end_margin_ps"
+    echo "{$prefix}clk_fall_to_amplify_ps = $&clk_fall_to_amplify_ps"
+    echo "{$prefix}clk_fall_to_early_ps = $&clk_fall_to_early_ps"
+    echo "{$prefix}clk_fall_to_sample_ps = $&clk_fall_to_sample_ps"
+    echo "{$prefix}sample_b_skew_ps = $&sample_b_skew_ps"
+    echo "{$prefix}amplify_b_skew_ps = $&amplify_b_skew_ps"
+    echo "{$prefix}window_failures = $&window_failures"
+  end
+end
+.endc
 .end

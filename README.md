@@ -10,39 +10,44 @@ static current. Every block is hand-written SPICE on the kit's devices.
 
 ```
  inp,inn ──► sampler ──gate_p,gate_n──► integrator ──outp,outn──┬──► stage2_dac (load)
- vcm ───────► ▲  ▲ vcmi ◄── replica ──┘  ▲ cascode, tail, boost  ├──► gain_trim ◄── trim[2:0]
-              │  │                       │                       └──► cm_detect ──► ready
- clk ─► phase_generator ── sample, sample_early, reset_b, amplify, bias, zero, boost
+ vcm ───────► ▲  ▲ vtop ◄── replica ──┘  ▲ cascode, tail          ├──► gain_trim ◄── trim[2:0]
+              │  │                       │                        └──► cm_detect ──► ready
+ clk ─► phase_generator ── sample, sample_early, amplify, output_reset_b, bias
 ```
 
 ## Results
 
-This is the first cut, on schematics with estimated wire loads. Every figure
-below comes from the benches of `signoff run signoff/residue_amp.toml` in CI (the
-same decks that `make BENCH CORNER=...` runs one at a time), on the schematic.
-None comes from an extracted layout or from the model, which do not exist yet.
-Rows that are not met are listed with their reasons in `signoff/pending`.
+This is the second cut, on schematics with estimated wire loads. It works at
+the typical and fast corners and does not yet complete a conversion at the slow
+corner (ss, 1.08 V, -40 C), where the common-mode detect's auto-zero switch does
+not settle. The figures below come from `signoff sim signoff/residue_amp.toml`
+runs of single benches on the schematic, made while the cells were last changed
+(the same decks that CI runs). None comes from an extracted layout or from the
+model, which do not exist yet. Rows that are not met are listed with their
+reasons in `signoff/pending`, and the attempts at them are in
+`doc/design_notes.rst`.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Gain | 12 to 18 V/V | 15.14 | no value, `ready` never rises | 12.00 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 90.1% | no value | 95.8% |
-| Integration time | at most 1.6 ns at slow | 1.98 ns | no value | 1.28 ns |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.67 mV | | |
-| Noise, .noise estimate | at most 200 uV rms | 181 uV | | |
+| Gain | 12 to 18 V/V | 15.84 | no value | 13.72 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 90.6% | no value | 98.9% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.48 ns | no value | 1.22 ns |
+| Memory, input-referred | at most 0.3 mV | 1.63 mV | no value | 0.49 mV |
+| Noise, .noise estimate | at most 200 uV rms | 57.9 uV | | |
 | Sample kT/C, estimate from Cs and alpha | reported | 118 uV | | |
-| Energy per conversion | at most 2 pJ | 5.78 pJ | | |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 6.26 mV |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 14.25 to 15.95 | | |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 13.76 to 15.81 | no value | 11.47 to 12.44 |
-| Start-up, first good conversion | at most 2 | 1 | never (8.2 to 9.7 V/V) | never (11.8 to 11.9 V/V) |
-| Idle current, clock stopped high | at most 1 uA | 0.019 uA | no value | 1.06 uA |
-| Idle current, clock stopped low | at most 1 uA | 0.023 uA | no value | 1.11 uA |
-| Gain after a 1 us clock stop | 12 to 18 V/V | 14.60 to 14.66 | no value | 11.29 to 11.77 |
+| Energy per conversion | at most 2 pJ | 5.10 pJ | | |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | 2.69 mV | | 0.53 mV |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 14.99 to 17.50 | | |
+| Start-up, first good conversion | at most 2 | 1 | | |
+| Idle current, clock stopped high | at most 1 uA | 0.02 uA | no value | 0.75 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.02 uA | no value | 0.75 uA |
+| Gain after a 1 us clock stop | 12 to 18 V/V | 15.77 to 15.93 | no value | 13.83 to 13.84 |
 
-The model's agreement, the trimmed gain, THD and the drawn areas are not
-measured yet. One conversion of the whole circuit takes about 5 s of CPU time at
-typical, and the whole CI run took under 4 minutes on 8 cores.
+The offset row (30 fixed-seed samples) and the corner sine, the trimmed gain,
+the model's agreement, THD and the drawn areas are left to the CI run or are not
+built yet. One conversion of the whole circuit takes about 3.5 s of CPU time at
+typical, and every conversion bench first runs 20 warm-up conversions in which
+the references settle from the operating point.
 
 ## Running it
 
@@ -61,14 +66,17 @@ Run the tests and the sign-off, as CI does:
     make setup check
 
 `make BENCH CORNER=slow` runs one bench at one corner (benches: gain, offset,
-noise, energy, droop, sine, sine_corners, startup, idle), and `make budget`
-builds the gm/ID tables and prints the error budget.
+noise, energy, droop, sine, sine_corners, startup, idle), `make block
+BENCH=cm_detect CORNER=slow` runs a block bench of `benches/blocks/` at one of
+the corners or crossings that `benches/blocks/run.py` lists, and `make budget`
+builds the gm/ID tables and prints the error budget (still that of the first
+cut).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One cell a file: `sampler`, `integrator`, `cm_detect`, `phase_generator`, `gain_trim`, `stage2_dac` (the load) and the top `residue_amp` |
+| `spice/` | One cell a file: `sampler`, `integrator`, `cm_detect`, `phase_generator`, `gain_trim`, `stage2_dac` (the load) and the top `residue_amp`, whose block connections are in `residue_amp_blocks.sp` |
 | `benches/` | ngspice decks of the sign-off rows, and block benches in `benches/blocks/` |
 | `measure/` | Measurement scripts that the benches run on their waveforms |
 | `sizing/` | gm/ID and delay tables from ngspice, and the error budget |
@@ -77,5 +85,5 @@ builds the gm/ID tables and prints the error budget.
 | `tests/` | Tests of the measurement and budget code |
 
 Python packages: numpy and pytest, installed by `make setup` into `build/venv`.
-The specification also names scipy, gdstk and klayout, which the first cut does
+The specification also names scipy, gdstk and klayout, which the second cut does
 not use yet.
