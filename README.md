@@ -20,9 +20,9 @@ static current. Every block is hand-written SPICE on the kit's devices.
 This is the second cut, on schematics with estimated wire loads. It works at
 the typical and fast corners and does not yet complete a conversion at the slow
 corner (ss, 1.08 V, -40 C), where the common-mode detect's auto-zero switch does
-not settle. The figures below come from `signoff sim signoff/residue_amp.toml`
-runs of single benches on the schematic, made while the cells were last changed
-(the same decks that CI runs). None comes from an extracted layout or from the
+not settle. The figures below come from the CI run of `signoff run
+signoff/residue_amp.toml` on the final commit of this cut, on the schematic
+(516 s on 8 cores, ending SIGNOFF OPEN). None comes from an extracted layout or from the
 model, which do not exist yet. Rows that are not met are listed with their
 reasons in `signoff/pending`, and the attempts at them are in
 `doc/design_notes.rst`.
@@ -37,15 +37,16 @@ reasons in `signoff/pending`, and the attempts at them are in
 | Sample kT/C, estimate from Cs and alpha | reported | 118 uV | | |
 | Energy per conversion | at most 2 pJ | 5.10 pJ | | |
 | Droop over 2 ns from `ready` | at most 1 mV at fast | 2.69 mV | | 0.53 mV |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.22 mV | | |
 | Sampled sine, least and greatest gain | 12 to 18 V/V | 14.99 to 17.50 | | |
-| Start-up, first good conversion | at most 2 | 1 | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 14.59 to 17.03 | no value | 13.36 to 14.19 |
+| Start-up, first good conversion | at most 2 | 1 | no value | 1 |
 | Idle current, clock stopped high | at most 1 uA | 0.02 uA | no value | 0.75 uA |
 | Idle current, clock stopped low | at most 1 uA | 0.02 uA | no value | 0.75 uA |
 | Gain after a 1 us clock stop | 12 to 18 V/V | 15.77 to 15.93 | no value | 13.83 to 13.84 |
 
-The offset row (30 fixed-seed samples) and the corner sine, the trimmed gain,
-the model's agreement, THD and the drawn areas are left to the CI run or are not
-built yet. One conversion of the whole circuit takes about 3.5 s of CPU time at
+The trimmed gain, the model's agreement, THD and the drawn areas are not built
+yet. One conversion of the whole circuit takes about 3.5 s of CPU time at
 typical, and every conversion bench first runs 20 warm-up conversions in which
 the references settle from the operating point.
 
