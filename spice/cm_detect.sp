@@ -34,7 +34,8 @@ xsecondn second first vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtripp trip second vdd vdd sg13_lv_pmos w=4u l=0.13u
 xtripn trip second vss vss sg13_lv_nmos w=2u l=0.13u
 
-* reset phase and amplify complement, minimum gates
+* reset phase and arming line
+* 2u/1u then 1u/0.5u: the reset line drives the auto-zero gate and the arming line the 5 fF step
 xresetp reset output_reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xresetn reset output_reset_b vss vss sg13_lv_nmos w=1u l=0.13u
 xarmingp arming reset vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -50,6 +51,7 @@ xarmedn2 armed_mid1 arming armed_mid2 vss sg13_lv_nmos w=1.5u l=0.13u
 xarmedn3 armed_mid2 seen vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * reset seen in this conversion, so the arming waits for this conversion's reset to end
+* minimum NOR latch: a light load on the reset line
 xseenp1 seen_mid amplify_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xseenp2 seen seen_b seen_mid vdd sg13_lv_pmos w=1u l=0.13u
 xseenn1 seen amplify_b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -61,10 +63,12 @@ xseenn4 seen_b seen vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 2u/1u: drives the two 12u armed pull-down gates
 xarmedp armed armed_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xarmedn armed armed_b vss vss sg13_lv_nmos w=1u l=0.13u
+* minimum amplify complement: drives small holds and keepers only
 xamplifyp amplify_b amplify vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xamplifyn amplify_b amplify vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* reset-dominant latch: set by the trip, cleared in the output reset and while amplify is low
+* reset-dominant latch: set by the trip, cleared until armed and while amplify is low
+* 1u/0.5u NORs: the latch drives only small holds and gates
 xlatchp1 stop_b_mid trip vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatchp2 stop_b stop stop_b_mid vdd sg13_lv_pmos w=1u l=0.13u
 xlatchn1 stop_b trip vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -73,19 +77,21 @@ xlatchp3 stop_mid clear vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatchp4 stop stop_b stop_mid vdd sg13_lv_pmos w=1u l=0.13u
 xlatchn3 stop clear vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlatchn4 stop stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-* clear until armed and while amplify is low
+* clear until armed and while amplify is low, minimum NAND
 xclearp1 clear armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xclearp2 clear amplify vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xclearn1 clear armed clear_mid vss sg13_lv_nmos w=1u l=0.13u
 xclearn2 clear_mid amplify vss vss sg13_lv_nmos w=1u l=0.13u
 
 * tail and cascode drive: pulled up from the amplify edge until the latch holds the stop
+* 3u stacked NAND: drives the two 6u pull-up gates within about 20 ps
 * The latch output, not the trip, gates the pull-ups, because the trip may still be high from the last
 * conversion when amplify rises.
 xrisep1 rise_b amplify vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrisep2 rise_b halted_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrisen1 rise_b amplify rise_mid vss sg13_lv_nmos w=3u l=0.13u
 xrisen2 rise_mid halted_b vss vss sg13_lv_nmos w=3u l=0.13u
+* minimum inverters for the latch complement and the footer enable
 xhaltedp halted_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhaltedn halted_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrunp run rise_b vdd vdd sg13_lv_pmos w=1u l=0.13u
