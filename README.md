@@ -21,8 +21,8 @@ This is the second cut, on schematics with estimated wire loads. It works at
 the typical and fast corners and does not yet complete a conversion at the slow
 corner (ss, 1.08 V, -40 C), where the common-mode detect's auto-zero switch does
 not settle. The figures below come from the CI run of `signoff run
-signoff/residue_amp.toml` on the final commit of this cut, on the schematic
-(516 s on 8 cores, ending SIGNOFF OPEN). None comes from an extracted layout or from the
+signoff/residue_amp.toml` on the schematic (516 s on 8 cores, ending SIGNOFF
+OPEN). The only later change adds comments to the detect's netlist. None comes from an extracted layout or from the
 model, which do not exist yet. Rows that are not met are listed with their
 reasons in `signoff/pending`, and the attempts at them are in
 `doc/design_notes.rst`.
