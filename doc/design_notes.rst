@@ -188,20 +188,27 @@ VDD over the conditions. Three other first stages were tried on the whole core:
   both gates near VDD the pair's drains sit at its sources' level, so it had no
   gain, and it conducted backwards into the held first node (160 uA with the
   clock stopped low until a header was added).
-- An auto-zeroed inverter (the present cell). Its auto-zero switch passes the
-  inverter's trip point, which at ss, 1.08 V, -40 C lies within both halves'
-  threshold of the rails, so the sense node does not settle at slow.
+- An auto-zeroed inverter. Its auto-zero switch passes the inverter's trip
+  point, which at ss, 1.08 V, -40 C lies within both halves' threshold of the
+  rails, so the sense node did not settle at slow. It fired in every
+  conversion at typical and fast, gave 15.8 V/V (typical) and 13.7 V/V (fast),
+  but only 90.6% at 33 mV at typical, because its arming came after the outputs
+  had started to fall.
 
-The present detect fires in every conversion at typical and fast. Its arming
-waits for this conversion's reset to end (a latch set by the reset and cleared
-by amplify), because arming from the reset line alone fired in the window
-between the amplify edge and the reset. The pull-ups of the tail and the
-cascode drive are gated by the latch, not the trip, because the trip is still
-high from the last conversion when amplify rises (the tail then rose 1 ns late).
-A NAND in that path had a PMOS on the wrong input, which left the pull-ups
-half on through a clock stop (374 uA at fast); it is fixed. The first
-inverter's footer removes 160 uA that it drew when a clock stop left the sense
-node near its trip point.
+The present detect holds the sense node at VDD, a rail, through the output
+reset and from the stop to the next amplify edge, so its switches have full
+drive at every corner and the first inverter draws no current through a clock
+stop. A 48 fF step from the reset line moves the threshold as the hold opens.
+The arming latch is gone: the sense node cannot cross the threshold while it is
+held, and the trip is low at every amplify edge. Its threshold still depends on
+where the sense node sits when the hold opens, about 50 mV above VDD because
+the outputs are still rising then, and a shorter output reset (rppd 45 um
+instead of 60 um) left the outputs below VDD at the release and the detect
+never tripped at typical. At ss, 1.08 V, -40 C its first inverter takes about
+0.5 ns to move once the sense node crosses its trip point, because both halves
+sit near threshold there and the outputs have slowed near the C1 nodes; a 5 fF
+regeneration capacitor from the second inverter back to the sense node did not
+shorten it enough.
 
 Phase generator and sampler
 ---------------------------
@@ -249,18 +256,43 @@ generator 0.88, cascode line 0.16.
    present one was kept because it fires in every conversion at typical and
    fast and draws no current through a clock stop.
 
-Slow corner (gain, integration_time and every row with no value at slow): the
-reference is still rising at the twentieth conversion (0.70 V at the opening
-against 0.76 V five conversions later), and the detect's auto-zero
-switch does not settle the sense node at ss, 1.08 V, -40 C, so the stop comes
-after the clock falls. A 4u transmission gate, a bootstrapped NMOS (whose line
-reached only 0.82 V at slow in 0.3 ns in a test deck) and a comparator without
-any mid-rail switch were tried; none works at slow yet.
+Slow corner (gain, integration_time and the rows that fail at slow). Each
+attempt below was run on the gain bench at slow, typical and fast.
 
-Gain at 33 mV, 90.6% at typical and 98.9% at fast: with a threshold step of
-0.13 VDD the detect stopped the large conversions with one cascode conducting
-(80% at fast); with 0.25 VDD fast meets the row but typical does not, because
-the arming arrives after the outputs have started to fall there.
+1. Auto-zero switch variants on the first detect: a 4u transmission gate, a
+   bootstrapped NMOS (whose line reached only 0.82 V at slow in 0.3 ns in a
+   test deck) and a comparator without any mid-rail switch. No conversion
+   completed at slow.
+2. Reference and tail: with the ideal phases of the integrator block bench the
+   joined top plates settled only to 0.35 V at slow against the replica's own
+   0.49 V, because the 2u/0.5u source charged 2.6 pF from below; and the tail
+   took 0.8 ns to fall after a missed stop, so the C1 nodes were still low in
+   the bias pulse. A 4u/0.5u source and 4u/2u idle pull-downs on the tail and
+   cascode drive made the core integrate at slow in that bench (outputs falling
+   0.5 ns after the tail), but the auto-zeroed detect still tripped 1 ns late.
+3. The rail-held detect described above, with a 20 fF to 48 fF step, 2u/1u
+   latch and a 5 fF regeneration capacitor: conversions complete at slow, but
+   ready rises about 0.5 ns after the clock falls (integration 2.60 ns, gain
+   5.1 V/V, outputs near 0.1 V at the stop). Thirty units of step capacitance
+   instead of 24 left the slow integration at 2.54 ns and cut the typical gain
+   to 9.5 V/V; ten line-step units instead of eight gave 4.4 V/V at slow and
+   9.3 V/V at typical. Neither was kept.
+
+At slow the clock edge reaches the tail in 0.45 ns (target 0.36 ns), the
+output reset ends 0.7 ns after the edge with the C1 nodes already at 0.8 V,
+and the detect's first inverter adds about 0.5 ns, so the conversion takes
+about 2.6 ns. What is left to try: a shorter clock-to-tail path, an output
+reset timed from the tail rather than from a resistor, and a first stage with
+gain at the slow corner (for example a current-starved pair biased from the
+replica).
+
+Gain at 33 mV: with the auto-zeroed detect, a threshold step of 0.13 VDD
+stopped the large conversions with one cascode conducting (80% at fast), and
+0.25 VDD met the row at fast but gave 90.6% at typical, because the arming
+arrived after the outputs had started to fall. The rail-held detect, which
+needs no arming, gives 97.4% at typical and 99.3% at fast (gain bench), at a
+gain of 12.2 V/V and 12.6 V/V: the outputs now fall to about 0.2 V at the stop
+at typical, so the gain sits close to the row's lower limit.
 
 Memory, 1.63 mV at typical: the output reset (12u to VDD and an 8u short)
 leaves about 20 mV of the last differential when the reset pulse ends close to

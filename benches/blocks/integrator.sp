@@ -50,9 +50,9 @@ xdac outp outn vcm 0 stage2_dac
 set wr_singlescale
 set wr_vecnames
 save v(input) v(outp) v(outn) v(gate_p) v(gate_n) v(xdut.c1p) v(xdut.c1n) v(xdut.line) v(vtop) v(tail) v(amplify) v(ready)
-+ v(xdut.source) v(early) v(bias) v(common) i(vsupply) v(xdetect.sense) v(xdetect.reference) v(xdetect.first) v(xdetect.trip) v(xdetect.stop) v(xdetect.armed) v(xdetect.second) v(cascode) v(output_reset_b)
++ v(xdut.source) v(early) v(bias) v(common) i(vsupply) v(xdetect.sense) v(xdetect.first) v(xdetect.trip) v(xdetect.stop) v(xdetect.second) v(xdetect.run) v(xdetect.halted_b) v(cascode) v(output_reset_b)
 tran 5p 66n 0 5p
 wrdata integrator.dat v(input) v(outp) v(outn) v(gate_p) v(gate_n) v(xdut.c1p) v(xdut.c1n) v(xdut.line) v(vtop) v(tail)
-+ v(amplify) v(ready) v(xdut.source) v(early) v(bias) v(common) i(vsupply) v(xdetect.sense) v(xdetect.reference) v(xdetect.first) v(xdetect.trip) v(xdetect.stop) v(xdetect.armed) v(xdetect.second) v(cascode) v(output_reset_b)
++ v(amplify) v(ready) v(xdut.source) v(early) v(bias) v(common) i(vsupply) v(xdetect.sense) v(xdetect.first) v(xdetect.trip) v(xdetect.stop) v(xdetect.second) v(xdetect.run) v(xdetect.halted_b) v(cascode) v(output_reset_b)
 .endc
 .end
