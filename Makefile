@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables budget test check signoff main block $(BENCHES)
+.PHONY: all setup tables budget test check signoff main block crossings range $(BENCHES)
 
 all: budget
 
@@ -37,6 +37,14 @@ $(BENCHES): $(VENV)/.done
 # One block bench at one corner, for example: make block BENCH=cm_detect CORNER=slow
 block:
 	python3 benches/blocks/run.py $(BENCH) $(CORNER)
+
+# Every block bench at the crossings of the ranges, outside CI
+crossings:
+	python3 benches/blocks/crossings.py
+
+# Sampled sine at typical over input common mode, source resistance and clock duty, outside CI
+range:
+	python3 benches/range.py
 
 # Main job: the 250 MS/s sine at typical, conversion by conversion
 main: $(VENV)/.done

@@ -1,6 +1,12 @@
 Residue amplifier energy bench
 .include ../spice/residue_amp.sp
+.include ../spice/stage2_dac.sp
 .include drivers.sp
+
+* trim at mid-code
+vtrim2 trim2 vdd 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * The blocks sit at the top level here, so each supply pin can carry a current probe.
 .include ../spice/residue_amp_blocks.sp

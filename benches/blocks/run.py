@@ -9,8 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.ngspice import MODELS, failed, spiceinit  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # Corners of the sign-off, then the crossings of the specification's ranges
 CORNERS = {
@@ -41,13 +43,6 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(bench_folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
-    lines += [f"setcs sourcepath = ( $sourcepath '{bench_folder}' )"]
-    return "\n".join(lines) + "\n"
-
-
 def absolute_includes(text, folder):
     """Rewrite relative .include and .lib paths so the deck runs from its own run folder."""
     def rewrite(match):
@@ -74,7 +69,7 @@ def main():
     title, _, body = deck.read_text().partition("\n")
     text = f"{title}\n{header(arguments.corner, arguments.seed)}{absolute_includes(body, deck.parent)}"
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(spiceinit(deck.parent))
+    spiceinit(folder, deck.parent)
 
     # Run ngspice on one thread
     print(f"running {arguments.bench} at {arguments.corner} in {folder}", flush=True)
@@ -82,12 +77,11 @@ def main():
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failed = result.returncode != 0 or re.search(r"^\s*error|simulation\(s\) aborted|timestep too small", log,
-                                                 re.IGNORECASE | re.MULTILINE)
+    broken = result.returncode != 0 or failed(log)
     for line in log.splitlines():
         if re.match(r"^\s*[a-z_][a-z0-9_]*\s*=\s*[-+0-9.eE]+", line, re.IGNORECASE):
             print(line.strip())
-    if failed:
+    if broken:
         sys.exit(f"error: ngspice failed on {arguments.bench} at {arguments.corner}, see {folder / 'run.log'}")
 
 
