@@ -149,11 +149,14 @@ driver (2u/1u) could not move the 400 fF step capacitor within the sample
 phase, so the step finished after the opening and lifted the isolated reference
 by 0.2 V (integrator block bench, typical); it is now 8u/4u. A replica of
 20 uA settled from above within a few pulses but took about 50 conversions from
-below, which is where the operating point leaves it. The source is now about
-130 uA into a 160 um replica (about 1 uA/um), and every conversion bench runs
-20 warm-up conversions. Even so the reference ends about 20 mV above the
-replica twin's own level at typical and fast (``reference_error_mv``), so it
-has not fully settled within the pulse.
+below, which is where the operating point leaves it. A 2u/0.5u source (about
+130 uA) still left the joined top plates at 0.35 V against the replica's own
+0.49 V at slow; the source is now 4u/0.5u into the 160 um replica, and every
+conversion bench runs 20 warm-up conversions. The reference now ends about
+31 mV above the replica twin's own level at typical, fast and slow
+(``reference_error_mv``, gain bench), against the 5 mV asked for: the twin
+runs at its source's whole current, while the joined plates stop short of it
+within the pulse.
 
 Miller loss and neutralization
 ------------------------------
@@ -238,8 +241,9 @@ Attempts at the missed rows
 The following rows are missed on the schematic of the second cut. Each attempt
 names what was changed and what it gave.
 
-Energy, 5.10 pJ at typical (energy bench): integrator 2.37, detect 1.86, phase
-generator 0.88, cascode line 0.16.
+Energy, 5.12 pJ at typical (energy bench, rail-held detect): integrator 2.64,
+detect 1.61, phase generator 0.88, cascode line 0.16. With the auto-zeroed
+detect it was 5.10 pJ (integrator 2.37, detect 1.86).
 
 1. Neutralization of the pair's Cgd (integrator block bench with an ideal
    detect, typical): 15.6 V/V for 1.76 pJ drawn by the integrator, against
@@ -292,16 +296,123 @@ stopped the large conversions with one cascode conducting (80% at fast), and
 arrived after the outputs had started to fall. The rail-held detect, which
 needs no arming, gives 97.4% at typical and 99.3% at fast (gain bench), at a
 gain of 12.2 V/V and 12.6 V/V: the outputs now fall to about 0.2 V at the stop
-at typical, so the gain sits close to the row's lower limit.
+at typical, so the gain sits close to the row's lower limit. The cascode
+line's step trades the two rows at typical (gain bench, typical and fast):
 
-Memory, 1.63 mV at typical: the output reset (12u to VDD and an 8u short)
-leaves about 20 mV of the last differential when the reset pulse ends close to
-the cascodes' turn-on.
+1. Eight 20 fF step units (kept): 12.16 V/V and 97.4% at typical, 12.64 V/V
+   and 99.3% at fast. The sampled sine at typical then gives 11.97 to
+   13.93 V/V, just under the function row.
+2. Seven units: 14.48 V/V but 89.2% at typical; 12.78 V/V and 99.4% at fast.
+3. Seven units and one 10 fF unit: 13.27 V/V and 92.9% at typical; 12.71 V/V
+   and 99.4% at fast.
+
+A bigger threshold step (5.6 um square against 4.8 um and 6.4 um) and the
+pull-ups turned off by the second inverter, so that they never fight the trip
+pull-down, each lowered the typical gain (10.6 and 11.2 V/V), because the
+delay from the threshold to the tail grew with the smaller share of the
+outputs on the sense node.
+
+Memory, 1.51 mV at typical, 0.55 mV at fast (gain bench): the output reset
+(12u to VDD and an 8u short) leaves part of the last differential, because the
+reset pulse ends close to the cascodes' turn-on. It was 1.63 mV with the
+auto-zeroed detect. A shorter reset (rppd 45 um) is no fix: it left the
+outputs below VDD and the detect stopped tripping at typical.
+
+Trim search
+-----------
+
+The trim bench (``trim``, a command bench over the listed cells) chooses the
+code one bit at a time from the top at the corner's process, 1.2 V and 27 C,
+then holds it at the corner's supply and temperature. At typical it measured
+12.16 V/V at code 100, 12.00 at 010, 11.79 at 001 and 11.67 at 000: less trim
+capacitance gives less gain, not more, because the outputs then fall faster,
+the detect's fixed delay adds more to the final drop, and the outputs bottom
+out. The trim cannot reach 16 V/V on this design point; ``trimmed_gain`` is a
+stretch row and prints the error (26% at typical in that run).
+
+Crossings
+---------
+
+``make crossings`` runs every block bench at ss 1.08 V 105 C, ff 1.32 V -40 C,
+and with the resistors and capacitors at the corner opposite the transistors
+(ss with bcs, ff with wcs). Run once with the rail-held detect:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block bench
+     - ss, 105 C
+     - ff, -40 C
+     - ss, fast passives
+     - ff, slow passives
+   * - phase_generator
+     - clock to amplify 214 ps, reset 320 ps, bias pulse ends 578 ps before
+       the edge
+     - 92 ps, 200 ps, 1151 ps
+     - 196 ps, 306 ps, 732 ps
+     - 105 ps, 228 ps, 939 ps; 0.23 uA with the clock stopped high
+   * - sampler
+     - alpha 0.83, tracking error 0.93%
+     - 0.79, 0.04%
+     - 0.79, 0.82%
+     - 0.82, 0.23%
+   * - cm_detect
+     - fails: no stop (its core model's outputs do not return to VDD in the
+       bench's 0.2 ns reset)
+     - 11 of 11 stops, 34 ps latency
+     - fails, as at ss 105 C
+     - 11 of 11 stops, 37 ps latency
+   * - integrator
+     - ran (waveforms only)
+     - ran
+     - ran
+     - ran
+
+The detect's failures at the two slow crossings are listed in
+``signoff/pending`` (``crossing_detect``), with the slow corner itself.
+
+Operating range
+---------------
+
+``make range`` runs the sampled sine at typical over one quantity at a time
+about the nominal point (input common mode at VDD/2, 100 ohm source, 50% duty)
+and records whether every conversion stays in the gain row (12 to 18 V/V).
+Run once with the rail-held detect:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Gain, V/V
+     - In the row
+   * - input common mode from VDD/2
+     - -150, -100, -50 mV
+     - 3.5 to 3.9, 7.0 to 8.0, 9.7 to 11.3
+     - no
+   * - input common mode from VDD/2
+     - 0, +50, +100, +150 mV
+     - 12.0 to 13.9, 14.0 to 16.3, 14.9 to 17.4, 15.3 to 17.9
+     - no (11.97), yes, yes, yes
+   * - source resistance
+     - 50, 200, 400, 1000 ohm
+     - 12.0 to 14.0, 11.8 to 13.7, 11.4 to 13.3, 10.1 to 12.5
+     - yes, no, no, no
+   * - clock duty
+     - 40, 45, 55, 60%
+     - 11.0 to 12.8, 11.4 to 13.3, 12.9 to 15.0, 14.6 to 16.7
+     - no, no, yes, yes
+
+The input common mode moves the gates' common mode by alpha times its offset
+from ``vcm`` when the bottom plates switch, and so the pair's overdrive: the
+input must sit within a few tens of millivolts of ``vcm``. A longer clock-high
+half lets the slow conversions finish. At the nominal point the design sits on
+the lower edge of the row, so most of the sweep leaves it.
 
 Not run yet
 -----------
 
-The crossings of the ranges, the operating-range sweep, the trim search, the
-planted faults and the comparison of the error budget with the benches have not
-been run for the second cut. The error budget (``make budget``) still describes
-the first cut's design point. These parts are listed in ``signoff/pending``.
+The error budget (``make budget``) still describes the first cut's design
+point and has not been compared with the benches of the second cut. The
+integrator and cm_detect are not drawn. These parts are listed in
+``signoff/pending``.

@@ -47,8 +47,9 @@ belongs to a part that is not built yet says so, and that part is listed in
      - high
      - Every sampler switch that passes a mid-rail level sits on a line kicked
        about 0.9 VDD above that level (at least 0.37 V of overdrive at slow in
-       the sampler block bench). The detect's auto-zero switch has no such
-       line and fails at slow; that case is listed in ``signoff/pending``.
+       the sampler block bench). The detect no longer passes a mid-rail
+       level: its sense node is held at VDD, a rail, and stepped down by a
+       capacitor.
      - Sampler block bench (``benches/blocks/sampler.sp``) at the seven
        conditions; rows ``gain`` and ``integration_time`` at slow (pending).
    * - 4
@@ -98,9 +99,9 @@ belongs to a part that is not built yet says so, and that part is listed in
        edge, or for ever with the clock stopped low, and the latch may start
        set.
      - medium
-     - The auto-zeroed first inverter has a footer that is on only from the
-       amplify edge until the stop, and the latch is cleared until this
-       conversion's reset has ended.
+     - The detect's sense node is held at VDD outside the integration, so the
+       first inverter has its input at a rail through a clock stop, and the
+       latch is cleared while amplify is low.
      - Rows ``idle_current_high`` and ``idle_current_low``; every conversion
        bench fails when ``ready`` never rises.
    * - 10
@@ -108,7 +109,7 @@ belongs to a part that is not built yet says so, and that part is listed in
      - medium
      - The energy bench prints each block's share from current probes on the
        blocks' supply pins.
-     - Row ``energy`` (pending at 5.10 pJ).
+     - Row ``energy`` (pending at 5.12 pJ).
    * - 11
      - With 32 samples of an 18.75 mV sine one sample lies within 1.8 mV of
        zero, where 0.3 mV of input-referred error moves the ratio past 18.
@@ -124,7 +125,8 @@ belongs to a part that is not built yet says so, and that part is listed in
      - medium
      - The code is chosen at the corner's process with 1.2 V and 27 C, then
        held at the corner's supply and temperature.
-     - Row ``trimmed_gain``; its bench is not built yet and is pending.
+     - Row ``trimmed_gain`` from the ``trim`` command bench, which prints the
+       code chosen and the held gain.
    * - 13
      - The C1-node swing couples back through Cgd onto the floating gates, so
        the C1 term comes out about 16% low.
@@ -170,7 +172,8 @@ belongs to a part that is not built yet says so, and that part is listed in
      - ss, 1.08 V, 105 C is the slowest integration.
      - medium
      - Own row ``integration_time_slow_hot``.
-     - Row ``integration_time_slow_hot`` (pending).
+     - Row ``integration_time_slow_hot`` (pending: no value, the slow
+       conversions end after the clock falls).
    * - 19
      - The energy budget had no line for the cascode line.
      - medium
@@ -194,35 +197,39 @@ change in the second cut and the figure that keeps the case visible.
      - No bench presets the reference or the gates. The benches run 20
        warm-up conversions.
      - ``gain`` bench: ``reference_v`` beside ``replica_level_v`` from a
-       replica twin held in its pulse. They differ by about 20 mV at typical
+       replica twin held in its pulse. They differ by about 31 mV at typical
        and fast, more than the 5 mV asked for; listed in the design notes.
    * - Clock edge to tail on took 456 ps.
      - Four stages from the clock to amplify, and the tail pulled up from
        amplify.
-     - ``clock_to_tail_ps``: 271 at typical and 198 at fast, against 250 and
-       360.
+     - ``clock_to_tail_ps``: 301 at typical, 228 at fast and 453 at slow
+       (gain bench), against 250 and 360; not met.
    * - Gate common mode fell 0.2 V; C1 ended at 0.17 V.
      - Overdrive set for the drifted point; cascode line raised.
-     - ``gate_cm_*_v`` and ``c1_at_stop_v``: 0.26 V at typical, 0.31 V at
-       fast.
+     - ``gate_cm_*_v`` and ``c1_at_stop_v``: 0.19 V at typical, 0.24 V at
+       fast, 0.07 V at slow (gain bench), below the 0.25 V asked for.
    * - Stop latency made most of the final drop.
      - Direct pull-downs from the trip node.
      - ``stop_latency_ps`` and ``stop_term_share``.
    * - Energy 5.78 pJ.
      - Per-block split from the blocks' supply pins.
-     - ``energy_*_pj`` of the energy bench; still 5.10 pJ.
+     - ``energy_*_pj`` of the energy bench; still 5.12 pJ.
    * - Outputs reset 0.4 ns after ready.
      - Output reset at the amplify edge; the droop bench runs the 4 ns clock.
-     - Row ``droop``: 0.53 mV at fast.
+     - Row ``droop``: 0.45 mV at fast; the planted fault
+       ``reset_on_amplify`` wires the reset to amplify and the same row
+       catches it (410 mV).
    * - The cascode line lifted vcmi at each stop.
      - The line has its own replica and never touches vtop.
      - ``reference_step_mv``.
    * - The detect fired early at slow, then never.
-     - Arming from this conversion's reset; own block bench.
-     - ``benches/blocks/cm_detect.sp``; slow still fails (pending).
+     - The sense node is held at VDD until the output reset ends, so it cannot
+       fire early; own block bench.
+     - ``benches/blocks/cm_detect.sp`` and ``make crossings``; at slow the
+       stop now comes about 0.5 ns after the clock falls (pending).
    * - A conversion remembered 0.8 mV.
      - Own row ``memory``.
-     - Row ``memory``: 1.63 mV at typical (pending).
+     - Row ``memory``: 1.51 mV at typical (pending).
    * - The budget predicted 31 V/V against 15 V/V.
      - Not reworked yet.
      - Pending item ``budget``.

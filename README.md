@@ -17,38 +17,42 @@ static current. Every block is hand-written SPICE on the kit's devices.
 
 ## Results
 
-This is the second cut, on schematics with estimated wire loads. It works at
-the typical and fast corners and does not yet complete a conversion at the slow
-corner (ss, 1.08 V, -40 C), where the common-mode detect's auto-zero switch does
-not settle. The figures below come from the CI run of `signoff run
-signoff/residue_amp.toml` on the schematic (516 s on 8 cores, ending SIGNOFF
-OPEN). The only later change adds comments to the detect's netlist. None comes from an extracted layout or from the
-model, which do not exist yet. Rows that are not met are listed with their
-reasons in `signoff/pending`, and the attempts at them are in
+This is the second cut, on schematics with estimated wire loads. It meets the
+gain and large-signal rows at the typical and fast corners. At the slow corner
+(ss, 1.08 V, -40 C) conversions complete but end about 0.5 ns after the clock
+falls, so most rows miss there. The figures below come from the CI run of
+`.ci/run` on a clean clone of the commit that carries this table's first
+version (`signoff run signoff/residue_amp.toml`, 312 s on 8 cores, ending
+SIGNOFF OPEN). Every figure is from the schematic; none comes from an extracted
+layout or from the model, which do not exist yet. Rows that are not met are
+listed with their reasons in `signoff/pending`, and the attempts at them are in
 `doc/design_notes.rst`.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Gain | 12 to 18 V/V | 15.84 | no value | 13.72 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 90.6% | no value | 98.9% |
-| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.48 ns | no value | 1.22 ns |
-| Memory, input-referred | at most 0.3 mV | 1.63 mV | no value | 0.49 mV |
+| Gain | 12 to 18 V/V | 12.16 | 5.12 | 12.64 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 97.4% | 85.7% | 99.3% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | | 2.60 ns | |
+| Memory, input-referred | at most 0.3 mV | 1.51 mV | 2.14 mV | 0.55 mV |
 | Noise, .noise estimate | at most 200 uV rms | 57.9 uV | | |
 | Sample kT/C, estimate from Cs and alpha | reported | 118 uV | | |
-| Energy per conversion | at most 2 pJ | 5.10 pJ | | |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | 2.69 mV | | 0.53 mV |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.22 mV | | |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 14.99 to 17.50 | | |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 14.59 to 17.03 | no value | 13.36 to 14.19 |
-| Start-up, first good conversion | at most 2 | 1 | no value | 1 |
-| Idle current, clock stopped high | at most 1 uA | 0.02 uA | no value | 0.75 uA |
-| Idle current, clock stopped low | at most 1 uA | 0.02 uA | no value | 0.75 uA |
-| Gain after a 1 us clock stop | 12 to 18 V/V | 15.77 to 15.93 | no value | 13.83 to 13.84 |
+| Energy per conversion | at most 2 pJ | 5.12 pJ | | |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 0.45 mV |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.19 mV | | |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 11.97 to 13.93 | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 12.19 to 13.98 | 4.76 to 6.15 | 12.29 to 13.13 |
+| Start-up, first good conversion | at most 2 | 2 | no value | 1 |
+| Idle current, clock stopped high | at most 1 uA | 0.02 uA | no value | 0.73 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.02 uA | no value | 0.74 uA |
+| Gain after a 1 us clock stop | 12 to 18 V/V | 13.22 to 13.51 | no value | 12.51 to 12.54 |
+| Trimmed gain error from 16 V/V (stretch) | at most 10% | 26.3% (code 001) | 67.2% (code 000) | 14.6% (code 000) |
 
-The trimmed gain, the model's agreement, THD and the drawn areas are not built
-yet. One conversion of the whole circuit takes about 3.5 s of CPU time at
-typical, and every conversion bench first runs 20 warm-up conversions in which
-the references settle from the operating point.
+The energy splits into the integrator 2.64 pJ, the detect 1.61 pJ, the phase
+generator 0.88 pJ and the cascode line 0.16 pJ (energy bench, same run). The
+trim cannot reach 16 V/V: less trim capacitance lowers the gain at this design
+point (`doc/design_notes.rst`, Trim search). The model's agreement, THD and the
+drawn areas are not built yet. Every conversion bench first runs 20 warm-up
+conversions in which the references settle from the operating point.
 
 ## Running it
 
@@ -71,19 +75,22 @@ noise, energy, droop, sine, sine_corners, startup, idle), `make block
 BENCH=cm_detect CORNER=slow` runs a block bench of `benches/blocks/` at one of
 the corners or crossings that `benches/blocks/run.py` lists, and `make budget`
 builds the gm/ID tables and prints the error budget (still that of the first
-cut).
+cut). Outside CI, `make crossings` runs every block bench at the crossings of
+the ranges and `make range` sweeps the sampled sine at typical over input
+common mode, source resistance and clock duty; their last results are in
+`doc/design_notes.rst`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One cell a file: `sampler`, `integrator`, `cm_detect`, `phase_generator`, `gain_trim`, `stage2_dac` (the load) and the top `residue_amp`, whose block connections are in `residue_amp_blocks.sp` |
-| `benches/` | ngspice decks of the sign-off rows, and block benches in `benches/blocks/` |
+| `benches/` | ngspice decks of the sign-off rows, the trim search (`trim.py`), the operating-range sweep, and block benches in `benches/blocks/` |
 | `measure/` | Measurement scripts that the benches run on their waveforms |
 | `sizing/` | gm/ID and delay tables from ngspice, and the error budget |
 | `signoff/` | The sign-off configuration, the locked limits and corners, and the pending list |
 | `doc/` | Design review, design notes |
-| `tests/` | Tests of the measurement and budget code |
+| `tests/` | Tests of the measurement and budget code, and the planted circuit fault in `tests/faults/` |
 
 Python packages: numpy and pytest, installed by `make setup` into `build/venv`.
 The specification also names scipy, gdstk and klayout, which the second cut does
