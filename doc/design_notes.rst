@@ -255,10 +255,13 @@ detect it was 5.10 pJ (integrator 2.37, detect 1.86).
    conversions.
 3. Detect first stages (energy bench, typical, each with the rest of the
    circuit as it then stood): comparator on a stepped reference 1.40 pJ,
-   auto-zeroed inverter with a transmission gate 1.31 pJ, the present
-   auto-zeroed inverter with its footer and latch-gated pull-ups 1.86 pJ. The
-   present one was kept because it fires in every conversion at typical and
-   fast and draws no current through a clock stop.
+   auto-zeroed inverter with a transmission gate 1.31 pJ, the
+   auto-zeroed inverter with its footer and latch-gated pull-ups 1.86 pJ, and
+   the present rail-held detect 1.61 pJ. Most of the detect's energy is the
+   tail and cascode drive and the fight between their pull-ups and the trip
+   pull-downs until the latch turns the pull-ups off; turning them off from
+   the second inverter instead removed the fight but cut the typical gain to
+   11.2 V/V, so it was not kept.
 
 Slow corner (gain, integration_time and the rows that fail at slow). Each
 attempt below was run on the gain bench at slow, typical and fast.

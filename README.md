@@ -20,10 +20,10 @@ static current. Every block is hand-written SPICE on the kit's devices.
 This is the second cut, on schematics with estimated wire loads. It meets the
 gain and large-signal rows at the typical and fast corners. At the slow corner
 (ss, 1.08 V, -40 C) conversions complete but end about 0.5 ns after the clock
-falls, so most rows miss there. The figures below come from the CI run of
-`.ci/run` on a clean clone of the commit that carries this table's first
-version (`signoff run signoff/residue_amp.toml`, 312 s on 8 cores, ending
-SIGNOFF OPEN). Every figure is from the schematic; none comes from an extracted
+falls, so most rows miss there. The figures below come from one run of
+`.ci/run` on a clean clone of commit bd43028 (`signoff run
+signoff/residue_amp.toml`, 312 s on 8 cores, ending SIGNOFF OPEN); the later
+commits change documents and the project's own rows of `signoff/pending` only. Every figure is from the schematic; none comes from an extracted
 layout or from the model, which do not exist yet. Rows that are not met are
 listed with their reasons in `signoff/pending`, and the attempts at them are in
 `doc/design_notes.rst`.
