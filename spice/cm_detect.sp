@@ -12,7 +12,8 @@ xsensen sense outn cap_cmim w=3.6u l=3.6u
 * sense node held at VDD except from the end of the output reset until the stop
 * The hold is at a rail, so its switches have full drive at every corner, and the first inverter
 * draws no current through a clock stop.
-* 4u in the output reset: holds the node within 30 mV of VDD while the outputs rise under it
+* 4u in the output reset: the widest that the reset line drives; the rising outputs still lift the
+* node about 0.15 V above VDD in the reset and about 50 mV at its end (gain bench, typical)
 xholdreset sense output_reset_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 * 1u after the stop and while amplify is low
 xholdstop sense run vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -32,14 +33,15 @@ xfirstp first sense vdd vdd sg13_lv_pmos w=4u l=0.13u
 xfirstn first sense vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * second inverter, skewed low, so the first node's rise trips it early
-* 1.5u/2u: pulls the trip driver's gate down within 30 ps
+* 1.5u/2u: NMOS-heavy, so it falls early as the first node rises
 xsecondp second first vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xsecondn second first vss vss sg13_lv_nmos w=2u l=0.13u
 
 * regeneration from the second inverter back onto the sense node
 * 1.8u square, 5 fF: once the first inverter moves, the second's fall pulls the sense node on
 * through the trip point, because at ss, 1.08 V, -40 C both halves of the first inverter sit
-* near threshold there and the sense node alone crosses it too slowly
+* near threshold there and the sense node alone crosses it too slowly. It shortens the trip there
+* only in part: the first inverter still takes about 0.5 ns at slow.
 xregenerate sense second cap_cmim w=1.8u l=1.8u
 
 * trip driver
@@ -54,7 +56,7 @@ xamplifyn amplify_b amplify vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * reset-dominant latch: set by the trip, cleared while amplify is low
 * The trip is low at every amplify edge, since the sense node is back at VDD from the stop on.
-* 2u/1u NORs: the stop sets within two gate delays of the trip at slow
+* 2u/1u NORs: the first 1u/0.5u sizes set the stop about 0.3 ns after the trip at slow
 xlatchp1 stop_b_mid trip vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlatchp2 stop_b stop stop_b_mid vdd sg13_lv_pmos w=2u l=0.13u
 xlatchn1 stop_b trip vss vss sg13_lv_nmos w=1u l=0.13u
@@ -77,20 +79,21 @@ xrunp run rise_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrunn run rise_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * tail: pulled down by the trip directly
-* 6u up: 60 fF to VDD/2 within 40 ps of the amplify edge; 8u down: under 25 ps at the stop
+* 6u up: 60 fF to VDD/2 within 40 ps of the amplify edge; 8u down: tail half off 50 ps after the
+* trip at typical, 79 ps at slow (gain bench, stop_latency_ps)
 xtailup tail rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 * 0.3u/0.5u keeper: weak against the trip pull-down, holds the tail through the integration
 xtailkeep1 tail_keep stop vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xtailkeep2 tail amplify_b tail_keep vdd sg13_lv_pmos w=0.3u l=0.5u
-* The pull-ups fight the trip pull-down for the two gates until the latch turns them off.
+* The pull-ups fight the trip pull-down until the latch turns them off.
 xtailtrip tail trip vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xtailstop tail stop vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 4u idle: the tail falls within 0.1 ns when amplify ends before a stop, so the C1 nodes are
-* back at VDD before the bias pulse
+* 4u idle: a 0.5u device took 0.8 ns to take the tail down when amplify ended before a stop, which
+* left the C1 nodes low into the bias pulse
 xtailidle tail amplify_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * cascode drive, same timing as the tail
-* 6u up: the step capacitor settles before the reset ends; 8u down: the line steps down within 25 ps
+* 6u up: the step capacitor settles before the reset ends; 8u down: the same timing as the tail
 xcascodeup cascode rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 * 1u/0.5u keeper: holds the plate against the line's droop as the cascodes turn on
 xcascodekeep1 cascode_keep stop vdd vdd sg13_lv_pmos w=1u l=0.5u

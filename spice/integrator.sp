@@ -90,7 +90,8 @@ xstepn step bias vss vss sg13_lv_nmos w=4u l=0.13u
 xreplica vtop vtop replica_source vss sg13_lv_nmos w=160u l=0.13u ng=40
 * 8u: under 10 mV across the switch
 xreplicaswitch replica_source bias vss vss sg13_lv_nmos w=8u l=0.13u
-* 4u/0.5u: about 260 uA in the pulse, so the joined top plates settle from below within the pulse at slow
+* 4u/0.5u: twice the 2u source, which left the joined top plates 0.14 V short of the replica at slow;
+* they still end about 31 mV from the replica's own level (gain bench, reference_error_mv)
 xreplicasource vtop bias_b vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * beta1 step, twenty-four 20 fF units onto the joined top plates
