@@ -22,8 +22,9 @@ gain and large-signal rows at the typical and fast corners. At the slow corner
 (ss, 1.08 V, -40 C) conversions complete but end about 0.5 ns after the clock
 falls, so most rows miss there. The figures below come from one run of
 `.ci/run` on a clean clone of commit bd43028 (`signoff run
-signoff/residue_amp.toml`, 312 s on 8 cores, ending SIGNOFF OPEN); the later
-commits change documents and the project's own rows of `signoff/pending` only. Every figure is from the schematic; none comes from an extracted
+signoff/residue_amp.toml`, 312 s on 8 cores, ending SIGNOFF OPEN). A second run
+on the commit that changed only comments and documents after it gave the same
+figures. Every figure is from the schematic; none comes from an extracted
 layout or from the model, which do not exist yet. Rows that are not met are
 listed with their reasons in `signoff/pending`, and the attempts at them are in
 `doc/design_notes.rst`.
