@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables budget test check signoff main block crossings range $(BENCHES)
+.PHONY: all setup tables budget compare test check signoff main block crossings range $(BENCHES)
 
 all: budget
 
@@ -29,6 +29,10 @@ build/sizing/.done: sizing/gmid.py $(VENV)/.done
 
 budget: tables
 	$(PYTHON) sizing/budget.py
+
+# Error budget beside the gain bench at three corners and the energy bench, outside CI
+compare: tables
+	$(PYTHON) sizing/compare.py
 
 # One bench at one corner, for example: make gain CORNER=slow
 $(BENCHES): $(VENV)/.done

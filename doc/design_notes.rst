@@ -318,8 +318,20 @@ outputs on the sense node.
 Memory, 1.51 mV at typical, 0.55 mV at fast (gain bench): the output reset
 (12u to VDD and an 8u short) leaves part of the last differential, because the
 reset pulse ends close to the cascodes' turn-on. It was 1.63 mV with the
-auto-zeroed detect. A shorter reset (rppd 45 um) is no fix: it left the
-outputs below VDD and the detect stopped tripping at typical.
+auto-zeroed detect. Each attempt below was run on the gain bench at typical and
+fast:
+
+1. A shorter reset (rppd 45 um instead of 60 um) left the outputs below VDD and
+   the detect stopped tripping at typical.
+2. A 24u short across the outputs instead of 8u: 1.04 mV and 11.05 V/V at
+   typical, 0.28 mV and 12.80 V/V at fast. The larger short loads the outputs
+   and lowers the typical gain below the row.
+3. A longer reset (rppd 75 um): 0.54 mV, 14.53 V/V and 95.4% at 33 mV at
+   typical; 0.09 mV and 11.74 V/V at fast. The later end of the reset moves the
+   detect's threshold, which trades the gain at fast and the 33 mV row at
+   typical against the memory.
+
+Neither was kept; the row stays open at 1.51 mV.
 
 Trim search
 -----------
@@ -412,10 +424,67 @@ input must sit within a few tens of millivolts of ``vcm``. A longer clock-high
 half lets the slow conversions finish. At the nominal point the design sits on
 the lower edge of the row, so most of the sweep leaves it.
 
+Error budget against the benches
+--------------------------------
+
+The error budget (``make budget``) now steps one conversion in time from the
+gm/ID tables: the gates' common mode drifts with the C1 nodes through the
+pair's Cgd and the neutralization capacitors, the pair leaves saturation as its
+drain falls below Vdsat, the detect trips when the sense node reaches its
+first inverter's balance point, and the stop follows three FO4 delays later.
+``make compare`` prints it beside the gain bench at typical, slow and fast and
+the energy bench at typical. Run once on the schematic, 12 of 31 figures
+agreed within 10%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, budget / bench
+     - Slow
+     - Fast
+   * - gain, V/V
+     - 16.1 / 12.2
+     - 13.7 / 5.1
+     - 13.9 / 12.6
+   * - integration time, ns
+     - 0.93 / 1.33
+     - 1.35 / 2.60
+     - 0.73 / 1.00
+   * - clock to tail, ps
+     - 281 / 301
+     - 440 / 453
+     - 205 / 228
+   * - gate common mode at tail on, mid, stop, V
+     - 0.60, 0.51, 0.51 / 0.68, 0.56, 0.54
+     - 0.67, 0.59, 0.59 / 0.71, 0.59, 0.56
+     - 0.51, 0.41, 0.41 / 0.56, 0.46, 0.44
+   * - C1 node at the stop, V
+     - 0.35 / 0.19
+     - 0.32 / 0.07
+     - 0.37 / 0.24
+   * - final common-mode drop, V
+     - 0.52 / 0.93
+     - 0.64 / 0.95
+     - 0.44 / 0.75
+
+Energy at typical, budget against bench: integrator 1.82 / 2.64 pJ, cascode
+line 0.14 / 0.16 pJ, detect 0.22 / 1.61 pJ, total 2.18 / 5.12 pJ (the budget
+leaves out the phase generator).
+
+The drift, the reference and the clock-to-tail path agree. The budget differs
+where the circuit departs from its ideal blocks: in the bench the C1 nodes go
+on falling after the cascodes conduct, down to 0.19 V at typical, so the pair
+ends in triode; the first detect inverter crosses slowly and the outputs fall
+0.93 V instead of 0.52 V before the tail turns off; and most of the detect's
+energy is the fight between its pull-ups and the trip pull-downs, which the
+budget does not model. The budget's sizes therefore do not count yet, and the
+budget stays in ``signoff/pending``. It does show where the gain is lost: with
+a detect that stopped at its designed drop, this design point would give
+about 16 V/V at typical.
+
 Not run yet
 -----------
 
-The error budget (``make budget``) still describes the first cut's design
-point and has not been compared with the benches of the second cut. The
-integrator and cm_detect are not drawn. These parts are listed in
+The integrator and cm_detect are not drawn. These parts are listed in
 ``signoff/pending``.

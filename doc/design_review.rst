@@ -231,14 +231,21 @@ change in the second cut and the figure that keeps the case visible.
      - Own row ``memory``.
      - Row ``memory``: 1.51 mV at typical (pending).
    * - The budget predicted 31 V/V against 15 V/V.
-     - Not reworked yet.
-     - Pending item ``budget``.
+     - The budget steps a conversion in time with the gate drift, the pair's
+       saturation and the stop latency; ``make compare`` prints it beside the
+       gain and energy benches.
+     - ``make compare``, run once outside CI: 12 of 31 figures agree within
+       10% (design notes, Error budget against the benches); pending item
+       ``budget``.
    * - The .noise estimate scaled the windowed gain from a 10 MHz transfer.
      - The windowed gain is the held core's own step response at the
        window's end, computed from its transfer; the bench prints its five
        largest contributors.
      - Row ``noise``: 57.9 uV at typical, the pair 54.2 uV of it, against
-       53 uV in the budget's pair term.
+       82 uV in the time-stepped budget's pair term. They differ by more than
+       30% because the budget's conversion draws 0.38 pC a side where the
+       bench's C1 nodes and outputs fall further and draw about 0.52 pC, which
+       is the same disagreement as in its gain (pending item ``budget``).
    * - The held noise point had the cascodes off (found after the first cut).
      - The held core has the cascodes on.
      - Row ``noise`` and the tests of ``measure/noise.py``.

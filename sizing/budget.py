@@ -30,7 +30,6 @@ INTEGRATION_MAX = 1.6e-9
 OFFSET_MAX = 2.5e-3
 NOISE_MAX = 200e-6
 ENERGY_MAX = 2e-12
-RATIO_TOLERANCE = 0.1
 
 
 class TableError(Exception):
@@ -47,31 +46,8 @@ def final_drop(dv2, current, co, t_stop):
     return dv2 + current / co * t_stop
 
 
-def cgd_loss(cgd, c_node, gm_id, dv1):
-    # Integrate the Cgd feedback over the C1 ramp, because the C1 nodes swing (gm/ID)*dV1 times
-    # the gate and the bare ratio Cgd/(Cgd + Cnode) would understate the loss by that factor
-    x = cgd / (cgd + c_node) * gm_id * dv1
-    return 1 - (1 - math.exp(-x)) / x
-
-
 def headroom_window(vdd, vod, c1_node, vdsat):
     return vod / 2, vdd - vod / 2 - (c1_node + vdsat)
-
-
-def timeline_output(phase1, phase2, c1, dv1, co, dv2, t_stop):
-    starts = [c1 * dv1 / current for current in phase1]
-    first, second = sorted(range(2), key=lambda k: starts[k])
-
-    # Find when the output common mode has fallen by dV2
-    if phase2[first] * (starts[second] - starts[first]) / (2 * co) >= dv2:
-        detect = starts[first] + 2 * co * dv2 / phase2[first]
-    else:
-        detect = ((2 * co * dv2 + phase2[first] * starts[first] + phase2[second] * starts[second])
-                  / (phase2[first] + phase2[second]))
-
-    end = detect + t_stop
-    drops = [phase2[k] / co * max(0.0, end - starts[k]) for k in range(2)]
-    return drops[0] - drops[1]
 
 
 # Offset, noise and energy terms
@@ -173,13 +149,6 @@ def at_vgs(rows, vgs, column):
     return float(np.interp(vgs, rows["vgs"], rows[column]))
 
 
-def pair_currents(rows, vgs, differential):
-    # Fit log(ID) locally, because the 5 mV table step is coarse against millivolt differences
-    near = np.abs(rows["vgs"] - vgs) < 0.06
-    fit = np.polyfit(rows["vgs"][near] - vgs, np.log(rows["id_per_um"][near]), 3)
-    return tuple(math.exp(np.polyval(fit, sign * differential / 2)) for sign in (1, -1))
-
-
 def gate_charge(rows, vdd):
     grid = np.append(rows["vgs"][rows["vgs"] < vdd], vdd)
     return float(np.trapezoid(np.interp(grid, rows["vgs"], rows["cgg_per_um"]), grid))
@@ -195,76 +164,167 @@ def load_tables():
 
 # Operating point at one corner
 
+def density_at(rows, vgs):
+    return float(np.exp(np.interp(vgs, rows["vgs"], np.log(rows["id_per_um"]))))
+
+
+def saturation(vds, vdsat):
+    # Scale the saturated current down in triode, as a square-law device would
+    if vds >= vdsat:
+        return 1.0
+    x = max(vds, 0.0) / vdsat
+    return x * (2 - x)
+
+
+def capacitances(design, rows, vgs):
+    sampler, pair = design["sampler"], design["pair"]
+    width = pair["w_um"] * pair["instances"]
+    cgd = at_vgs(rows, vgs, "cgd_per_um") * width
+    cgg = at_vgs(rows, vgs, "cgg_per_um") * width
+    cs = sampler["cs_ff"] * FEMTO
+    gate_total = cs + cgg + pair["neutral_ff"] * FEMTO + (sampler["gate_wiring_ff"]
+                                                         + sampler["switch_overlap_ff"]) * FEMTO
+    return {"cs": cs, "cgg": cgg, "cgd": cgd, "gate_total": gate_total,
+            "alpha": cs / gate_total,
+            # The C1 node pulls each gate through its own Cgd and the opposite neutralization capacitor
+            "drift": (cgd + pair["neutral_ff"] * FEMTO) / gate_total}
+
+
+def reference_levels(design, tables, process, temp, vdd):
+    reference, pair = design["reference"], design["pair"]
+    nmos, pmos = tables["nmos", process, temp], tables["pmos", process, temp]
+    source = density_at(curve(pmos, reference["source_l_um"]), vdd) * reference["source_w_um"]
+    replica = vgs_at_density(nmos, pair["l_um"], source / reference["replica_w_um"])
+    line = design["cascode_line"]
+    line_hold = vgs_at_density(nmos, design["cascode"]["l_um"], line["replica_ua"] * 1e-6 / line["replica_w_um"])
+    return replica, source, line_hold
+
+
 def operating_point(design, tables, fo4, corner, process, vdd, temp):
-    bias, pair, cascode = design["bias"], design["pair"], design["cascode"]
+    pair, reference = design["pair"], design["reference"]
     nmos = tables["nmos", process, temp]
     rows = curve(nmos, pair["l_um"])
-
-    # Bias the pair at beta1*VDD above the replica, both at zero body bias since they share a source level
-    vcmi = vgs_at_density(nmos, pair["l_um"], bias["replica_ua_per_um"] * 1e-6)
-    vgs = vcmi + bias["beta1"] * vdd
     width = pair["w_um"] * pair["instances"]
-    gm_id = at_vgs(rows, vgs, "gm_over_id")
-    current = at_vgs(rows, vgs, "id_per_um") * width
-    c_gate = at_vgs(rows, vgs, "cgg_per_um") * width
-    c_gd = at_vgs(rows, vgs, "cgd_per_um") * width
+    replica, replica_current, line_hold = reference_levels(design, tables, process, temp, vdd)
 
-    # Collect the capacitances
-    sampler = design["sampler"]
-    cs = sampler["cs_ff"] * FEMTO
-    c_boost = sampler["gate_boost_ff"] * FEMTO
-    c_rest = c_gate + sampler["gate_wiring_ff"] * FEMTO
-    alpha = cs / (cs + c_boost + c_rest)
-    c1 = design["integrator"]["c1_ff"] * FEMTO
+    # Step the joined top plates by beta1 above the replica's level
+    caps = capacitances(design, rows, replica + 0.1)
+    top_total = 2 * (caps["cs"] + caps["cgg"]) + reference["top_rest_ff"] * FEMTO
+    step = reference["step_ff"] * FEMTO
+    beta1 = step / (step + top_total)
+    gate_start = replica + beta1 * vdd - reference["opening_drop_v"]
+    caps = capacitances(design, rows, gate_start)
+
+    # Step the cascode line by beta3 above its replica's level
+    line = design["cascode_line"]
+    cascode_width = design["cascode"]["w_um"]
+    cascode_gate = at_vgs(curve(nmos, design["cascode"]["l_um"]), line_hold, "cgg_per_um") * cascode_width * 2
+    line_step = line["step_ff"] * FEMTO
+    line_rest = line["fixed_ff"] * FEMTO + cascode_gate
+    beta3 = line_step / (line_step + line_rest)
+
+    # Sum the output capacitance and the detect's sense node
     co = sum(design["output"].values()) * FEMTO
+    detect = design["detect"]
+    sense_total = (2 * detect["coupling_ff"] + detect["step_ff"] + detect["regenerate_ff"]
+                   + detect["sense_rest_ff"]) * FEMTO
+    trip = inverter_trip(tables, process, temp, vdd, detect["first_p_um"], detect["first_n_um"])
+    sense_start = vdd + detect["sense_residue_v"] - vdd * detect["step_ff"] * FEMTO / sense_total
+    # The output common mode falls this far before the sense node reaches the first inverter's trip point
+    dv2 = max(0.0, sense_start - trip) * sense_total / (2 * detect["coupling_ff"] * FEMTO)
 
-    # Settle the C1 node where the cascodes conduct, with their body effect
-    cascode_width = cascode["w_um"] * cascode["instances"]
-    density = current / cascode_width
-    c1_node = 0.0
-    for _ in range(20):
-        vgs_cascode = vgs_at_density(nmos, cascode["l_um"], density, c1_node)
-        c1_node = vcmi + bias["beta3"] * vdd - vgs_cascode
-    cascode_rows = curve(nmos, cascode["l_um"])
-    cascode_gm_id = float(np.interp(np.log(density), np.log(cascode_rows["id_per_um"]),
-                                    cascode_rows["gm_over_id"]))
-    cascode_gate = at_vgs(cascode_rows, vgs_cascode, "cgg_per_um") * cascode_width
+    timing = design["timing"]
+    point = {
+        "vdd": vdd, "replica": replica, "replica_current": replica_current, "beta1": beta1,
+        "gate_start": gate_start, "alpha": caps["alpha"], "drift": caps["drift"], "cs": caps["cs"],
+        "c_rest": caps["gate_total"] - caps["cs"], "beta3": beta3, "line_on": line_hold + beta3 * vdd,
+        "line_hold": line_hold, "line_step": line_step, "line_rest": line_rest, "co": co,
+        "c1": design["integrator"]["c1_ff"] * FEMTO, "dv2": dv2, "trip": trip,
+        "rows": rows, "cascode_rows": curve(nmos, design["cascode"]["l_um"]), "width": width,
+        "cascode_width": cascode_width, "tail_drop": design["tail"]["drop_v"],
+        "clock_to_tail": timing["clock_to_tail_gates"] * fo4[corner],
+        "t_stop": timing["stop_gates"] * fo4[corner], "t_ready": timing["ready_gates"] * fo4[corner]}
 
-    # Scale the delays by the FO4 delay
-    scale = fo4[corner] / fo4["slow"]
-    t_stop = design["integrator"]["t_stop_ps"] * 1e-12 * scale
-    phase_delay = design["integrator"]["phase_delay_ps"] * 1e-12 * scale
+    small = conversion(point, SMALL_INPUT)
+    large = conversion(point, LARGE_INPUT)
+    point.update(small)
+    point["gain"] = small["differential"] / SMALL_INPUT
+    point["large"] = large["differential"] / LARGE_INPUT / point["gain"]
+    point["integration"] = point["clock_to_tail"] + small["stop"] + point["t_ready"]
+    point["gm_id"] = at_vgs(rows, gate_start - point["tail_drop"], "gm_over_id")
+    point["gamma"] = at_vgs(rows, gate_start - point["tail_drop"], "gamma")
+    point["dlnid_dl"] = at_vgs(rows, gate_start - point["tail_drop"], "dlnid_dl")
+    cascode_vgs = point["line_on"] - point["c1_stop"]
+    point["cascode_gm_id"] = at_vgs(point["cascode_rows"], cascode_vgs, "gm_over_id")
+    point["cascode_dlnid_dl"] = at_vgs(point["cascode_rows"], cascode_vgs, "dlnid_dl")
+    point["vdsat"] = 2 / point["cascode_gm_id"]
+    point["stop_term"] = point["current"] / co * point["t_stop"]
+    point["hand_gain"] = gain(point["alpha"], point["gm_id"], vdd - point["c1_on"], point["c1"], co,
+                              point["m"], point["dv4"])
+    return point
 
-    dv1 = vdd - c1_node
-    dv2 = bias["reference_ratio"] * vdd
-    dv4 = final_drop(dv2, current, co, t_stop)
-    m = cgd_loss(c_gd, cs + c_boost + c_rest - c_gd, gm_id, dv1)
-    small_gain = gain(alpha, gm_id, dv1, c1, co, m, dv4)
 
-    # Follow the large-signal timeline with the pair's own curve
-    ratios = []
-    for vin in (SMALL_INPUT, LARGE_INPUT):
-        phase1 = [i * width for i in pair_currents(rows, vgs, alpha * vin * (1 - m))]
-        phase2 = [i * width for i in pair_currents(rows, vgs, alpha * vin)]
-        ratios.append(timeline_output(phase1, phase2, c1, dv1, co, dv2, t_stop) / vin)
+def inverter_trip(tables, process, temp, vdd, wp, wn):
+    # Find where the inverter's two devices carry the same saturated current
+    nrows = curve(tables["nmos", process, temp], 0.13)
+    prows = curve(tables["pmos", process, temp], 0.13)
+    grid = np.linspace(0.05, vdd - 0.05, 400)
+    difference = [wn * density_at(nrows, v) - wp * density_at(prows, vdd - v) for v in grid]
+    return float(np.interp(0.0, difference, grid))
 
-    charge = c1 * dv1 + co * dv4
-    return {"vdd": vdd, "vcmi": vcmi, "vgs": vgs, "gm_id": gm_id, "current": current,
-            "alpha": alpha, "m": m, "dv1": dv1, "dv2": dv2, "dv4": dv4, "c1_node": c1_node,
-            "vdsat": 2 / cascode_gm_id, "t_stop": t_stop, "gain": small_gain, "large": ratios[1] / ratios[0],
-            "charge": charge, "integration": phase_delay + charge / current, "c1": c1, "co": co,
-            "cs": cs, "c_boost": c_boost, "c_rest": c_rest, "cascode_gate": cascode_gate,
-            "gamma": at_vgs(rows, vgs, "gamma"), "dlnid_dl": at_vgs(rows, vgs, "dlnid_dl"),
-            "cascode_gm_id": cascode_gm_id,
-            "cascode_dlnid_dl": at_vgs(cascode_rows, vgs_cascode, "dlnid_dl")}
+
+def conversion(point, vin, step=1e-12):
+    # Step both sides through one amplify phase from the tail turning on
+    vdd, c1, co = point["vdd"], point["c1"], point["co"]
+    c1_node = [vdd, vdd]
+    output = [vdd, vdd]
+    stop, time, currents, c1_on, gates = None, 0.0, [0.0, 0.0], None, []
+    while stop is None or time < stop:
+        if time > 20e-9:
+            raise TableError("the model's conversion never stops")
+        gate = point["gate_start"] - point["drift"] * (vdd - sum(c1_node) / 2)
+        for side, sign in ((0, 1), (1, -1)):
+            # The sampler inverts: the bottom plates move from the input to vcm
+            vgs = gate - sign * point["alpha"] * vin / 2 - point["tail_drop"]
+            vdsat = 2 / at_vgs(point["rows"], vgs, "gm_over_id")
+            currents[side] = (point["width"] * density_at(point["rows"], vgs)
+                              * saturation(c1_node[side] - point["tail_drop"], vdsat))
+            cascode = point["line_on"] - vgs_of_density(point["cascode_rows"],
+                                                         currents[side] / point["cascode_width"])
+            if c1_node[side] > cascode:
+                c1_node[side] -= currents[side] * step / c1
+            else:
+                c1_node[side] = cascode
+                output[side] = max(output[side] - currents[side] * step / co, c1_node[side])
+        gates.append(gate)
+        if c1_on is None and max(output) < vdd:
+            c1_on = max(c1_node)
+        if stop is None and vdd - sum(output) / 2 >= point["dv2"]:
+            stop = time + point["t_stop"]
+        time += step
+    if c1_on is None:
+        raise TableError("the model's outputs never fall before the stop")
+    gate_mid = gates[len(gates) // 2]
+    overdrive_start = point["gate_start"] - point["replica"]
+    return {"differential": output[0] - output[1], "stop": stop, "dv4": vdd - sum(output) / 2,
+            "c1_stop": sum(c1_node) / 2, "gate_stop": gate, "current": sum(currents) / 2,
+            "m": 1 - (gate_mid - point["replica"]) / overdrive_start, "gate_mid": gate_mid, "c1_on": c1_on,
+            "charge": c1 * (vdd - sum(c1_node) / 2) + co * (vdd - sum(output) / 2)}
+
+
+def vgs_of_density(rows, density):
+    return float(np.interp(np.log(max(density, 1e-12)), np.log(rows["id_per_um"]), rows["vgs"]))
 
 
 # Report
 
-ROWS = (("vcmi (V)", "vcmi", 1), ("pair vgs (V)", "vgs", 1), ("gm/ID (1/V)", "gm_id", 1),
-        ("ID per side (uA)", "current", 1e6), ("alpha", "alpha", 1), ("Cgd loss m", "m", 1),
-        ("dV1 (V)", "dv1", 1), ("C1 node (V)", "c1_node", 1), ("dV2 (V)", "dv2", 1),
-        ("dV4 (V)", "dv4", 1), ("t_stop (ps)", "t_stop", 1e12))
+ROWS = (("replica level (V)", "replica", 1), ("beta1", "beta1", 1), ("gate at tail on (V)", "gate_start", 1),
+        ("gate at mid (V)", "gate_mid", 1), ("gate at stop (V)", "gate_stop", 1),
+        ("overdrive kept, 1 - m", "m", -1), ("alpha", "alpha", 1), ("gm/ID at tail on (1/V)", "gm_id", 1),
+        ("beta3", "beta3", 1), ("C1 node, cascodes on (V)", "c1_on", 1), ("C1 node at stop (V)", "c1_stop", 1),
+        ("detect trip point (V)", "trip", 1), ("dV2, detect (V)", "dv2", 1), ("dV4, final drop (V)", "dv4", 1),
+        ("stop term (V)", "stop_term", 1), ("clock to tail (ps)", "clock_to_tail", 1e12),
+        ("tail on to stop (ps)", "stop", 1e12), ("hand gain (V/V)", "hand_gain", 1))
 
 
 def item(results, name, value, unit, limit, ok):
@@ -276,11 +336,16 @@ def term(name, value, unit):
     print(f"  {name:<40} {value:>10.3f} {unit}")
 
 
+def shown(point, key, factor):
+    # Print the kept overdrive as 1 - m
+    return 1 - point[key] if factor == -1 else point[key] * factor
+
+
 def report_corners(results, points):
-    print("\nOperating point")
-    print(" " * 24 + "".join(f"{corner:>11}" for corner in points))
+    print("\nOperating point (time-stepped conversion at 4 mV)")
+    print(" " * 30 + "".join(f"{corner:>11}" for corner in points))
     for label, key, factor in ROWS:
-        print(f"  {label:<22}" + "".join(f"{point[key] * factor:>11.3f}" for point in points.values()))
+        print(f"  {label:<28}" + "".join(f"{shown(point, key, factor):>11.3f}" for point in points.values()))
 
     print("\nChecks across corners")
     low, high = GAIN_LIMITS
@@ -291,10 +356,11 @@ def report_corners(results, points):
         item(results, f"gain at 33 mV over 4 mV, {corner}", f"{point['large'] * 100:.1f}", "%",
              f">= {LARGE_SIGNAL_MIN * 100:g}", point["large"] >= LARGE_SIGNAL_MIN)
     for corner, point in points.items():
-        low, high = headroom_window(point["vdd"], point["gain"] * LARGE_INPUT, point["c1_node"],
+        low, high = headroom_window(point["vdd"], point["gain"] * LARGE_INPUT, point["c1_on"],
                                     point["vdsat"])
-        item(results, f"final common-mode drop, {corner}", f"{point['dv4']:.3f}", "V",
-             f"{low:.3f} to {high:.3f}", low <= point["dv4"] <= high)
+        value = point["dv2"] + point["stop_term"]
+        item(results, f"dV2 plus stop term, {corner}", f"{value:.3f}", "V",
+             f"{low:.3f} to {high:.3f}", low <= value <= high)
     for corner in ("slow", "slow_hot"):
         value = points[corner]["integration"]
         item(results, f"integration time, {corner}", f"{value * 1e9:.3f}", "ns",
@@ -304,7 +370,7 @@ def report_corners(results, points):
 def report_offset(results, design, mismatch, point):
     pair, cascode = design["pair"], design["cascode"]
     area = pair["w_um"] * pair["l_um"] * pair["instances"]
-    cascode_area = cascode["w_um"] * cascode["l_um"] * cascode["instances"]
+    cascode_area = cascode["w_um"] * cascode["l_um"]
     alpha, gm_id, sigma_l = point["alpha"], point["gm_id"], mismatch["sigma_l_um"]
 
     # Refer the cascode terms through the C1 step they shift
@@ -314,7 +380,7 @@ def report_offset(results, design, mismatch, point):
         "pair current factor": pair_offset(mismatch["abeta"], area, alpha) / gm_id,
         "pair length draw": length_offset(point["dlnid_dl"], sigma_l, pair["instances"], gm_id, alpha),
         "cascode threshold": pair_offset(mismatch["avt"], cascode_area, 1) * through_c1,
-        "cascode length draw": length_offset(point["cascode_dlnid_dl"], sigma_l, cascode["instances"],
+        "cascode length draw": length_offset(point["cascode_dlnid_dl"], sigma_l, 1,
                                              point["cascode_gm_id"], 1) * through_c1}
     print("\nOffset sigma at typical (switch injection is not estimated)")
     for name, value in offsets.items():
@@ -338,44 +404,28 @@ def report_noise(results, point):
 
 
 def report_energy(results, design, tables, point):
-    vdd = point["vdd"]
+    vdd, co, c1 = point["vdd"], point["co"], point["c1"]
+    detect = design["detect"]
+    step = design["reference"]["step_ff"] * FEMTO
     line = design["cascode_line"]
-    line_boost = line["boost_ff"] * FEMTO
-    line_rest = line["fixed_ff"] * FEMTO + point["cascode_gate"]
+    tail_gate = gate_charge(curve(tables["nmos", "tt", 27], 0.13), vdd) * design["tail"]["w_um"]
+    bias_time = design["timing"]["bias_pulse_ns"] * 1e-9
     energy = {
-        "integrator charge": integrator_energy(vdd, point["c1"], point["dv1"], point["co"], point["dv4"]),
-        "gate boost capacitors": 2 * vdd ** 2 * series(point["c_boost"], point["cs"] + point["c_rest"]),
-        "cascode line boost": vdd ** 2 * series(line_boost, line_rest),
-        # The detect pulls the line to ground, so the replica recharges it to vcmi every conversion
-        "cascode line restore": vdd * (line_boost + line_rest) * point["vcmi"],
-        "detect reference capacitor": vdd ** 2 * design["detect"]["reference_ff"] * FEMTO}
-
-    # Charge every switched gate from the table at its own length
-    for switch in design["switch"]:
-        rows = curve(tables[switch["device"], "tt", 27], switch["l_um"])
-        key = f"gates on {switch['net']}"
-        charge = gate_charge(rows, vdd) * switch["w_um"] * switch["count"]
-        energy[key] = energy.get(key, 0.0) + vdd * charge
-
-    print("\nEnergy per conversion at typical (phase generator and detect logic, phase line wiring")
-    print("and the replica's bias pulse are not included)")
+        "integrator: C1 and outputs": 2 * vdd * point["charge"],
+        "integrator: beta1 step": vdd ** 2 * series(step, 2 * (point["cs"] + point["c_rest"])),
+        "integrator: replicas in the bias pulse":
+            vdd * (point["replica_current"] + line["replica_ua"] * 1e-6) * bias_time,
+        "cascode line step": vdd ** 2 * series(point["line_step"], point["line_rest"]),
+        "detect: tail gate": vdd * tail_gate,
+        "detect: sense step and logic": vdd ** 2 * (detect["step_ff"] + detect["tail_gate_ff"]) * FEMTO}
+    print("\nEnergy per conversion at typical (the phase generator, the sampler's bootstrap kicks and the")
+    print("fight between the detect's pull-ups and its trip pull-downs are not included)")
     for name, value in energy.items():
         term(name, value * 1e12, "pJ")
     total = sum(energy.values())
     item(results, "energy per conversion, typical", f"{total * 1e12:.3f}", "pJ",
          f"<= {ENERGY_MAX * 1e12:g}", total <= ENERGY_MAX)
-    return line_boost / (line_boost + line_rest)
-
-
-def report_ratios(results, design, point, beta3):
-    bias = design["bias"]
-    beta1 = point["c_boost"] / (point["c_boost"] + point["cs"] + point["c_rest"])
-    reference = design["detect"]["reference_ff"] / (2 * design["output"]["detect_coupling_ff"])
-    print(f"\nRatios set by capacitors, against the design point (tolerance {RATIO_TOLERANCE:.0%})")
-    for name, value, chosen in (("gate boost beta1", beta1, bias["beta1"]),
-                                ("cascode line beta3", beta3, bias["beta3"]),
-                                ("reference Cr/(2 Ca)", reference, bias["reference_ratio"])):
-        item(results, name, f"{value:.3f}", "", f"{chosen:g}", abs(value / chosen - 1) <= RATIO_TOLERANCE)
+    return energy
 
 
 def main():
@@ -406,8 +456,7 @@ def main():
     report_corners(results, points)
     report_offset(results, design, mismatch, typical)
     report_noise(results, typical)
-    beta3 = report_energy(results, design, tables, typical)
-    report_ratios(results, design, typical, beta3)
+    report_energy(results, design, tables, typical)
     print(f"\n{results.count(True)} of {len(results)} items meet their limits (estimate)")
 
 

@@ -29,58 +29,48 @@ def test_final_drop_adds_stop_latency():
     assert budget.final_drop(0.264, 500e-6, 210e-15, 60e-12) == pytest.approx(0.264 + 0.142857, rel=1e-5)
 
 
-def test_cgd_loss_known_point():
-    # Coupling 0.01, C1 swing 10 times the gate: x = 0.1
-    assert budget.cgd_loss(10e-15, 990e-15, 10.0, 1.0) == pytest.approx(1 - (1 - math.exp(-0.1)) / 0.1, rel=1e-9)
-    assert budget.cgd_loss(10e-15, 990e-15, 10.0, 1.0) == pytest.approx(0.04837, rel=1e-3)
-    assert budget.cgd_loss(20e-15, 980e-15, 10.0, 1.0) > budget.cgd_loss(10e-15, 990e-15, 10.0, 1.0)
-
-
 def test_headroom_window_at_slow():
     low, high = budget.headroom_window(1.08, 0.528, 0.2, 0.146)
     assert low == pytest.approx(0.264, abs=1e-9)
     assert high == pytest.approx(0.47, abs=1e-9)
 
 
-# Large-signal timeline
+# Time-stepped conversion
 
-def test_timeline_both_outputs_falling():
-    # C1 nodes reach the cascodes at 1/1.1 and 1/0.9, detect at t = 1.5, stop at 1.6
-    assert budget.timeline_output((1.1, 0.9), (1.1, 0.9), 1.0, 1.0, 1.0, 0.5, 0.1) == pytest.approx(0.32, rel=1e-9)
-
-
-def test_timeline_second_output_starts_before_detect():
-    # The first output alone brings the common mode down by 0.111 when the second starts
-    assert budget.timeline_output((1.1, 0.9), (1.1, 0.9), 1.0, 1.0, 1.0, 0.15, 0.1) == pytest.approx(0.25, rel=1e-9)
+def test_saturation_is_square_law_in_triode():
+    assert budget.saturation(0.2, 0.1) == 1.0
+    assert budget.saturation(0.05, 0.1) == pytest.approx(0.75, rel=1e-9)
+    assert budget.saturation(-0.1, 0.1) == 0.0
 
 
-def test_timeline_swapped_inputs_swap_sign():
-    assert budget.timeline_output((0.9, 1.1), (0.9, 1.1), 1.0, 1.0, 1.0, 0.5, 0.1) == pytest.approx(-0.32, rel=1e-9)
+def conversion_point(drift):
+    rows = budget.curve(synthetic_table(), 0.5)
+    return {"vdd": 1.2, "c1": 300e-15, "co": 200e-15, "gate_start": 0.35, "drift": drift,
+            "alpha": 0.7, "tail_drop": 0.0, "rows": rows, "cascode_rows": rows, "width": 100.0,
+            "cascode_width": 100.0, "line_on": 0.8, "dv2": 0.2, "t_stop": 50e-12, "replica": 0.2}
 
 
-def test_timeline_detect_before_second_output():
-    # Detect at 1/1.1 + 0.2/1.1, when the first output alone has fallen by 0.2
-    end = 1 / 1.1 + 0.2 / 1.1 + 0.1
-    expected = 1.1 * (end - 1 / 1.1) - 0.9 * (end - 1 / 0.9)
-    assert budget.timeline_output((1.1, 0.9), (1.1, 0.9), 1.0, 1.0, 1.0, 0.1, 0.1) == pytest.approx(expected, rel=1e-9)
-    assert budget.timeline_output((0.9, 1.1), (0.9, 1.1), 1.0, 1.0, 1.0, 0.1, 0.1) == pytest.approx(-expected, rel=1e-9)
+def test_conversion_without_drift_matches_hand_gain():
+    point = conversion_point(0.0)
+    result = budget.conversion(point, 1e-4, step=0.1e-12)
+    # Allow 5%: each cascode's own vgs follows its side's current, which the hand equation leaves out
+    expected = budget.gain(0.7, 20.0, 1.2 - result["c1_on"], 300e-15, 200e-15, 0.0, result["dv4"])
+    assert result["differential"] / 1e-4 == pytest.approx(expected, rel=0.05)
+    assert result["m"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_timeline_uses_phase1_for_c1_and_phase2_for_outputs():
-    starts = (1 / 1.05, 1 / 0.95)
-    end = (1 + 1.1 * starts[0] + 0.9 * starts[1]) / 2 + 0.1
-    expected = 1.1 * (end - starts[0]) - 0.9 * (end - starts[1])
-    assert expected == pytest.approx(0.21925, rel=1e-4)
-    assert budget.timeline_output((1.05, 0.95), (1.1, 0.9), 1.0, 1.0, 1.0, 0.5, 0.1) == pytest.approx(expected, rel=1e-9)
+def test_conversion_drift_lowers_gain_and_overdrive():
+    steady = budget.conversion(conversion_point(0.0), 1e-4)
+    drifting = budget.conversion(conversion_point(0.05), 1e-4)
+    assert drifting["m"] > 0.1
+    assert drifting["gate_stop"] < steady["gate_stop"]
+    assert drifting["stop"] > steady["stop"]
 
 
-def test_timeline_matches_gain_equation_for_small_input():
-    alpha, gm_id, c1, co, dv1, dv2, t_stop, current = 0.6, 12.0, 500e-15, 210e-15, 1.0, 0.26, 60e-12, 500e-6
-    vg = alpha * 1e-5
-    currents = (current * math.exp(gm_id * vg / 2), current * math.exp(-gm_id * vg / 2))
-    output = budget.timeline_output(currents, currents, c1, dv1, co, dv2, t_stop)
-    expected = budget.gain(alpha, gm_id, dv1, c1, co, 0.0, budget.final_drop(dv2, current, co, t_stop))
-    assert output / 1e-5 == pytest.approx(expected, rel=1e-3)
+def test_conversion_sign_follows_the_sampler():
+    point = conversion_point(0.0)
+    assert budget.conversion(point, 1e-3)["differential"] > 0
+    assert budget.conversion(point, -1e-3)["differential"] < 0
 
 
 # Offset, noise and energy
@@ -127,12 +117,6 @@ def test_vgs_at_density_with_body_bias():
     assert budget.vgs_at_density(table, 0.5, 1e-7) == pytest.approx(0.2, abs=1e-6)
     assert budget.vgs_at_density(table, 0.5, 1e-7, 0.1) == pytest.approx(0.225, abs=1e-6)
     assert budget.vgs_at_density(table, 0.5, 1e-7 * math.e) == pytest.approx(0.25, abs=1e-4)
-
-
-def test_pair_currents_follow_the_curve():
-    rows = budget.curve(synthetic_table(), 0.5)
-    high, low = budget.pair_currents(rows, 0.3, 0.01)
-    assert high / low == pytest.approx(math.exp(0.01 / 0.05), rel=1e-6)
 
 
 def test_gate_charge_up_to_supply():

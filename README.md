@@ -75,8 +75,9 @@ Run the tests and the sign-off, as CI does:
 noise, energy, droop, sine, sine_corners, startup, idle), `make block
 BENCH=cm_detect CORNER=slow` runs a block bench of `benches/blocks/` at one of
 the corners or crossings that `benches/blocks/run.py` lists, and `make budget`
-builds the gm/ID tables and prints the error budget (still that of the first
-cut). Outside CI, `make crossings` runs every block bench at the crossings of
+builds the gm/ID tables and prints the error budget, a time-stepped estimate of
+one conversion at each corner. Outside CI, `make compare` prints the budget
+beside the gain and energy benches, `make crossings` runs every block bench at the crossings of
 the ranges and `make range` sweeps the sampled sine at typical over input
 common mode, source resistance and clock duty; their last results are in
 `doc/design_notes.rst`.
