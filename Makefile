@@ -8,16 +8,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables budget compare test check signoff main block crossings range $(BENCHES)
+.PHONY: all setup tables budget compare layout layout-plots test check signoff main block crossings range $(BENCHES)
 
-all: budget
+all: budget layout
 
 # Python environment for the sizing, the measurement scripts and the tests
 setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest
+	$(VENV)/bin/pip install -q numpy pytest klayout gdstk psutil
 	touch $@
 
 # Sizing tables and error budget
@@ -33,6 +33,13 @@ budget: tables
 # Error budget beside the gain bench at three corners and the energy bench, outside CI
 compare: tables
 	$(PYTHON) sizing/compare.py
+
+# Integrator and cm_detect drawn with the kit's devices, and their plots for doc/
+layout: $(VENV)/.done
+	$(PYTHON) layout/core.py
+
+layout-plots: layout
+	$(PYTHON) layout/plot.py
 
 # One bench at one corner, for example: make gain CORNER=slow
 $(BENCHES): $(VENV)/.done

@@ -483,8 +483,57 @@ budget stays in ``signoff/pending``. It does show where the gain is lost: with
 a detect that stopped at its designed drop, this design point would give
 about 16 V/V at typical.
 
-Not run yet
------------
+Drawn core
+----------
 
-The integrator and cm_detect are not drawn. These parts are listed in
+``layout/core.py`` draws the integrator and cm_detect from their schematics
+with the kit's PCells: transistors in rows, each row between a lower channel
+for its gates and an upper channel for its drains, sources and ties, and the
+MIM units in blocks whose columns share a TopMetal1 strap. Each net runs on one
+Metal3 track a channel and on a Metal4 spine at the nearer side where it spans
+channels. The pair and the replica share one common-centroid row (replica
+halves outside, ABBA BAAB inside, dummies at both ends); C1 is a 4 by 10 array
+of interleaved columns with a dummy column at each end, and C2 a row of two
+units between two dummies. Both blocks are DRC clean and match in LVS
+(``signoff run signoff/integrator.toml`` and ``signoff/cm_detect.toml``).
+
+The first drawing failed its own rows on the extracted netlists:
+
+1. Integrator, 0.6 um track pitch: the held differential moved by 24 mV in
+   the integrator's hold bench at typical (0.15 mV on the schematic), because
+   the C1 nodes, the source and the line coupled unequally into the two
+   output tracks as they reset (C1 to output 17 fF on one side against 16 fF
+   and 1.8 fF on the other). A 1.2 um pitch halved the couplings (8.8 mV);
+   vss shields beside every track brought it to 2.3 mV but loaded the line
+   so that beta3 fell and the windowed gain dropped from 11.6 to 1.2 V/V;
+   shields beside the output tracks only and spines at the nearer side give
+   0.57 mV and 11.7 V/V (against 17.0 V/V on the schematic), and are kept.
+2. cm_detect: with spines on one side the sense node carried 32 fF of wiring,
+   27 fF with its devices moved next to its capacitors, against about 100 fF
+   of designed capacitance, so the coupling from the outputs fell from 0.4 to
+   0.3 of the sense node and the detect never tripped. The stop latch
+   (2u/1u NORs on 40 fF of wiring) took 0.5 ns to set, and the ready chain's
+   0.5u gates another 0.5 ns. The latch, its complement, the rise NAND and
+   the ready chain are now three to four times wider, and the reset-line
+   inverter 6u/3u.
+3. cm_detect thresholds in the whole circuit (extracted gain bench,
+   typical): with 20 fF couplings, steps of 5.6u, 7.2u, 8.4u and 9.6u gave
+   3.7, 3.8, 3.7 and 1.3 V/V, the outputs bottoming out before the trip each
+   time. With 40 fF couplings, steps of 7.6u, 8.0u and 9.6u gave 1.0, 0.9 and
+   0.2 V/V; a first run with the 8.4u step gave 9.5 V/V, but the sign-off run
+   and a rerun of the same extracted cells gave 0.75 V/V. The 20 fF couplings
+   and the 7.2u step are kept (3.8 V/V at typical, 13.4 V/V at fast, gain
+   bench). With the detect drawn and the integrator on its schematic the gain
+   was 1.7 V/V with the 7.2u step, so the drawn detect alone breaks the
+   conversion.
+
+One extracted conversion bench (the gain bench at typical, with both blocks
+extracted) took 115 s against about 60 s on the schematic, and the whole
+sign-off of ``signoff/residue_amp.toml`` 617 s of benches on 8 cores, so CI
+stays well under 30 minutes.
+
+The detect's threshold is a ratio of capacitors on a floating node, read by
+an inverter whose trip point moves with the corner; the drawn node's wiring
+is a quarter of its capacitance, and the trip is steep in the ratio. The
+extracted figures of every row are in the CI run and the open rows in
 ``signoff/pending``.

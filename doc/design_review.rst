@@ -109,7 +109,8 @@ belongs to a part that is not built yet says so, and that part is listed in
      - medium
      - The energy bench prints each block's share from current probes on the
        blocks' supply pins.
-     - Row ``energy`` (pending at 5.12 pJ).
+     - Row ``energy`` (pending at 5.12 pJ on the schematic, 6.40 pJ with the
+       core drawn).
    * - 11
      - With 32 samples of an 18.75 mV sine one sample lies within 1.8 mV of
        zero, where 0.3 mV of input-referred error moves the ratio past 18.
@@ -213,12 +214,14 @@ change in the second cut and the figure that keeps the case visible.
      - ``stop_latency_ps`` and ``stop_term_share``.
    * - Energy 5.78 pJ.
      - Per-block split from the blocks' supply pins.
-     - ``energy_*_pj`` of the energy bench; still 5.12 pJ.
+     - ``energy_*_pj`` of the energy bench; 5.12 pJ on the schematic, 6.40 pJ
+       with the core drawn (pending).
    * - Outputs reset 0.4 ns after ready.
      - Output reset at the amplify edge; the droop bench runs the 4 ns clock.
-     - Row ``droop``: 0.45 mV at fast; the planted fault
-       ``reset_on_amplify`` wires the reset to amplify and the same row
-       catches it (410 mV).
+     - Row ``droop``: 0.45 mV at fast on the schematic, where the planted
+       fault ``reset_on_amplify`` (reset wired to amplify) was caught by the
+       same row (410 mV). With the core drawn the row fails at 18.7 mV, so the
+       fault catches nothing and is pending.
    * - The cascode line lifted vcmi at each stop.
      - The line has its own replica and never touches vtop.
      - ``reference_step_mv``.
@@ -229,7 +232,8 @@ change in the second cut and the figure that keeps the case visible.
        stop now comes about 0.5 ns after the clock falls (pending).
    * - A conversion remembered 0.8 mV.
      - Own row ``memory``.
-     - Row ``memory``: 1.51 mV at typical (pending).
+     - Row ``memory``: 1.51 mV at typical on the schematic, 0.62 mV with the
+       core drawn (pending).
    * - The budget predicted 31 V/V against 15 V/V.
      - The budget steps a conversion in time with the gate drift, the pair's
        saturation and the stop latency; ``make compare`` prints it beside the
@@ -249,3 +253,35 @@ change in the second cut and the figure that keeps the case visible.
    * - The held noise point had the cascodes off (found after the first cut).
      - The held core has the cascodes on.
      - Row ``noise`` and the tests of ``measure/noise.py``.
+
+Drawn core
+----------
+
+The second cut's core is drawn and extracted. Each part below names the check
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - What is built
+     - Check
+   * - Layout of the integrator and cm_detect
+     - ``layout/core.py`` (``make layout``): kit PCells, the pair and replica
+       in common centroid with dummies, C1 and C2 as interleaved unit arrays
+       with dummy columns, every port labelled on Metal3 in the top cell.
+     - ``drc`` and ``lvs`` of ``signoff/integrator.toml`` and
+       ``signoff/cm_detect.toml``; plots in ``doc/``.
+   * - Sign-off of the drawn blocks
+     - ``layout`` keys in ``signoff/residue_amp.toml``; the estimated wire
+       loads on the drawn blocks' nets removed; one row each in
+       ``signoff/integrator.toml`` (``hold_droop``) and
+       ``signoff/cm_detect.toml`` (``stops``).
+     - Every row of ``signoff/residue_amp.toml`` on the extracted netlists at
+       every corner; most miss with the drawn detect (pending, design notes,
+       Drawn core).
+   * - Planted layout fault
+     - ``tests/faults/missing_gate_via.patch`` leaves out the gate Via1 in the
+       layout script.
+     - Caught by ``lvs`` of ``signoff/integrator.toml``.

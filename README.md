@@ -17,43 +17,50 @@ static current. Every block is hand-written SPICE on the kit's devices.
 
 ## Results
 
-This is the second cut, on schematics with estimated wire loads. It meets the
-gain and large-signal rows at the typical and fast corners. At the slow corner
-(ss, 1.08 V, -40 C) conversions complete but end about 0.5 ns after the clock
-falls, so most rows miss there. The figures below come from one run of
-`.ci/run` on a clean clone of commit bd43028 (`signoff run
-signoff/residue_amp.toml`, 312 s on 8 cores, ending SIGNOFF OPEN). A second run
-on the commit that changed only comments and documents after it gave the same
-figures. Every figure is from the schematic; none comes from an extracted
-layout or from the model, which do not exist yet. Rows that are not met are
-listed with their reasons in `signoff/pending`, and the attempts at them are in
-`doc/design_notes.rst`.
+This is the second cut with its core drawn. The integrator and cm_detect are
+drawn by `layout/core.py`, DRC clean and matched in LVS, and every row below is
+simulated with their extracted netlists (capacitance only) and the other
+blocks on their schematics. The drawn detect's sense node carries about 27 fF
+of wiring against about 100 fF of designed capacitance, so at typical the
+detect trips only once the outputs have bottomed out, and at slow no
+conversion completes. The figures come from `signoff run
+signoff/residue_amp.toml` on 8 cores at commit c25fe8f plus the working
+changes that were committed next (617 s of benches, ending in the open items
+of `signoff/pending`); the schematic column repeats the earlier CI run on
+bd43028, before the core was drawn. The attempts at the drawn core are in
+`doc/design_notes.rst` (Drawn core).
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Gain | 12 to 18 V/V | 12.16 | 5.12 | 12.64 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 97.4% | 85.7% | 99.3% |
-| Integration time (clock edge to ready) | at most 1.6 ns at slow | | 2.60 ns | |
-| Memory, input-referred | at most 0.3 mV | 1.51 mV | 2.14 mV | 0.55 mV |
-| Noise, .noise estimate | at most 200 uV rms | 57.9 uV | | |
-| Sample kT/C, estimate from Cs and alpha | reported | 118 uV | | |
-| Energy per conversion | at most 2 pJ | 5.12 pJ | | |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 0.45 mV |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.19 mV | | |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 11.97 to 13.93 | | |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 12.19 to 13.98 | 4.76 to 6.15 | 12.29 to 13.13 |
-| Start-up, first good conversion | at most 2 | 2 | no value | 1 |
-| Idle current, clock stopped high | at most 1 uA | 0.02 uA | no value | 0.73 uA |
-| Idle current, clock stopped low | at most 1 uA | 0.02 uA | no value | 0.74 uA |
-| Gain after a 1 us clock stop | 12 to 18 V/V | 13.22 to 13.51 | no value | 12.51 to 12.54 |
-| Trimmed gain error from 16 V/V (stretch) | at most 10% | 26.3% (code 001) | 67.2% (code 000) | 14.6% (code 000) |
+| Row | Limit | Typical | Slow | Fast | Schematic, typical |
+|---|---|---|---|---|---|
+| Gain | 12 to 18 V/V | 3.80 | no value | 13.39 | 12.16 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 92.3% | no value | 90.0% | 97.4% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.92 ns | no value | 1.42 ns | 2.60 ns at slow |
+| Memory, input-referred | at most 0.3 mV | 0.62 mV | no value | 0.34 mV | 1.51 mV |
+| Noise, .noise estimate | at most 200 uV rms | 99.5 uV | | | 57.9 uV |
+| Sample kT/C, estimate from Cs and alpha | reported | 112 uV | | | 118 uV |
+| Energy per conversion | at most 2 pJ | 6.40 pJ | | | 5.12 pJ |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 18.7 mV | 0.45 mV at fast |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.59 mV | | | 2.19 mV |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 2.80 to 4.95 | | | 11.97 to 13.93 |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 3.24 to 4.64 | no value | 10.69 to 16.05 | 12.19 to 13.98 |
+| Start-up, first good conversion | at most 2 | 7 | no value | 6 | 2 |
+| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 0.88 uA | 0.02 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.04 uA | no value | 0.84 uA | 0.02 uA |
+| Gain after a 1 us clock stop | 12 to 18 V/V | 5.47 to 7.11 | no value | 11.55 | 13.22 to 13.51 |
+| Trimmed gain error from 16 V/V (stretch) | at most 10% | 78.0% (code 000) | no value | 13.8% (code 001) | 26.3% (code 001) |
+| Drawn integrator, bounding box | reported | 14,444 um2 | | | |
+| Drawn cm_detect, bounding box | reported | 9,367 um2 | | | |
 
-The energy splits into the integrator 2.64 pJ, the detect 1.61 pJ, the phase
-generator 0.88 pJ and the cascode line 0.16 pJ (energy bench, same run). The
-trim cannot reach 16 V/V: less trim capacitance lowers the gain at this design
-point (`doc/design_notes.rst`, Trim search). The model's agreement, THD and the
-drawn areas are not built yet. Every conversion bench first runs 20 warm-up
-conversions in which the references settle from the operating point.
+The energy splits into the integrator 3.17 pJ, the detect 2.35 pJ, the phase
+generator 0.87 pJ and the cascode line 0.19 pJ (energy bench, same run). The
+drawn blocks' own configurations give: `signoff/integrator.toml` SIGNOFF PASS
+(held-output droop in a fixed 0.6 ns window 0.57 mV at typical, and its planted
+layout fault caught by LVS), `signoff/cm_detect.toml` SIGNOFF OPEN (its block
+bench stops 11 of 11 conversions at typical and fast and none at slow). The
+model and its agreement are not built yet. Every conversion bench first runs 20
+warm-up conversions in which the references settle from the operating point.
+
+![integrator layout](doc/layout_integrator.png) ![cm_detect layout](doc/layout_cm_detect.png)
 
 ## Running it
 
@@ -80,7 +87,9 @@ one conversion at each corner. Outside CI, `make compare` prints the budget
 beside the gain and energy benches, `make crossings` runs every block bench at the crossings of
 the ranges and `make range` sweeps the sampled sine at typical over input
 common mode, source resistance and clock duty; their last results are in
-`doc/design_notes.rst`.
+`doc/design_notes.rst`. `make layout` draws the integrator and cm_detect into
+`build/layout/` (never committed), and `make layout-plots` renders them into
+`doc/layout_integrator.png` and `doc/layout_cm_detect.png`.
 
 ## Layout of the project
 
@@ -90,10 +99,11 @@ common mode, source resistance and clock duty; their last results are in
 | `benches/` | ngspice decks of the sign-off rows, the trim search (`trim.py`), the operating-range sweep, and block benches in `benches/blocks/` |
 | `measure/` | Measurement scripts that the benches run on their waveforms |
 | `sizing/` | gm/ID and delay tables from ngspice, and the error budget |
-| `signoff/` | The sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | Design review, design notes |
-| `tests/` | Tests of the measurement and budget code, and the planted circuit fault in `tests/faults/` |
+| `layout/` | The layout script of the integrator and cm_detect (`core.py`) and its plots (`plot.py`) |
+| `signoff/` | The sign-off configurations (`residue_amp.toml`, and `integrator.toml` and `cm_detect.toml` for the drawn blocks), the locked limits and corners, and the pending list |
+| `doc/` | Design review, design notes, layout plots |
+| `tests/` | Tests of the measurement and budget code, and the planted circuit and layout faults in `tests/faults/` |
 
-Python packages: numpy and pytest, installed by `make setup` into `build/venv`.
-The specification also names scipy, gdstk and klayout, which the second cut does
-not use yet.
+Python packages: numpy, pytest, klayout, gdstk and psutil (which the kit's
+PCell library needs), installed by `make setup` into `build/venv`. The
+specification also names scipy, which the project does not use yet.
