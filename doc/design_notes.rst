@@ -528,7 +528,8 @@ The first drawing failed its own rows on the extracted netlists:
    conversion.
 
 One extracted conversion bench (the gain bench at typical, with both blocks
-extracted) took 115 s against about 60 s on the schematic, and the whole
+extracted) took 115 s, against 38 s for the schematic gain bench at slow in an
+earlier run, and the whole
 sign-off of ``signoff/residue_amp.toml`` 617 s of benches on 8 cores, so CI
 stays well under 30 minutes.
 
