@@ -23,11 +23,11 @@ simulated with their extracted netlists (capacitance only) and the other
 blocks on their schematics. The drawn detect's sense node carries about 27 fF
 of wiring against about 100 fF of designed capacitance, so at typical the
 detect trips only once the outputs have bottomed out, and at slow no
-conversion completes. The figures come from `signoff run
-signoff/residue_amp.toml` on 8 cores at commit c25fe8f plus the working
-changes that were committed next (617 s of benches, ending in the open items
-of `signoff/pending`); the schematic column repeats the earlier CI run on
-bd43028, before the core was drawn. The attempts at the drawn core are in
+conversion completes. The figures come from one run of `.ci/run` on
+a clean clone of commit 4be1c84 with HOME unset (713 s on 8 cores, exit 0;
+`signoff/residue_amp.toml` and `signoff/cm_detect.toml` end SIGNOFF OPEN and
+`signoff/integrator.toml` SIGNOFF PASS); the schematic column repeats the
+earlier CI run on bd43028, before the core was drawn. The attempts at the drawn core are in
 `doc/design_notes.rst` (Drawn core).
 
 | Row | Limit | Typical | Slow | Fast | Schematic, typical |
