@@ -497,6 +497,14 @@ of interleaved columns with a dummy column at each end, and C2 a row of two
 units between two dummies. Both blocks are DRC clean and match in LVS
 (``signoff run signoff/integrator.toml`` and ``signoff/cm_detect.toml``).
 
+The script's first drawings failed DRC and LVS in ways that are now mended in
+it: the kit's PMOS PCell draws each Metal1 strip and gate twice, which the
+script first read as extra fingers and so shorted source to drain (strips and
+gates are now taken once a position); the gate contacts overhung a
+single-finger poly bar (the bar now reaches 0.15 um past the outer
+contacts); and the via pads, one-terminal tracks and a small unit's TopMetal1
+strap were under the minimum areas and widths.
+
 The first drawing failed its own rows on the extracted netlists:
 
 1. Integrator, 0.6 um track pitch: the held differential moved by 24 mV in
@@ -514,8 +522,10 @@ The first drawing failed its own rows on the extracted netlists:
    0.3 of the sense node and the detect never tripped. The stop latch
    (2u/1u NORs on 40 fF of wiring) took 0.5 ns to set, and the ready chain's
    0.5u gates another 0.5 ns. The latch, its complement, the rise NAND and
-   the ready chain are now three to four times wider, and the reset-line
-   inverter 6u/3u.
+   the ready chain are now three to four times wider. The reset-line
+   inverter (2u/1u) reached only 0.77 V in the block bench's 0.2 ns reset
+   into the larger step capacitor and its wiring, so the step fell short; it
+   is now 6u/3u.
 3. cm_detect thresholds in the whole circuit (extracted gain bench,
    typical): with 20 fF couplings, steps of 5.6u, 7.2u, 8.4u and 9.6u gave
    3.7, 3.8, 3.7 and 1.3 V/V, the outputs bottoming out before the trip each

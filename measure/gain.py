@@ -44,6 +44,12 @@ def timing(wave, vdd, conversion):
     return tail_on, trip, tail_off
 
 
+def clock_to_tail(wave, vdd, edge):
+    """Delay from a rising clock edge to the tail turning on."""
+    tail_on = first(crossings(wave["time"], wave["tail"], vdd / 2), edge, edge + 2e-9, "tail turn-on")
+    return tail_on - edge
+
+
 def operating_points(wave, vdd, conversion, c1):
     """Levels inside one conversion that show where the core runs; c1 is the C1 node capacitance a side."""
     time = wave["time"]
@@ -55,7 +61,6 @@ def operating_points(wave, vdd, conversion, c1):
     final_drop = top - at(time, common, conversion.ready)
     current = -(slope(time, wave["c1p"], middle, 50e-12) + slope(time, wave["c1n"], middle, 50e-12)) / 2 * c1
     return {
-        "clock_to_tail_ps": (tail_on - conversion.start) * 1e12,
         "gate_cm_tail_on_v": average(wave, ["gate_p", "gate_n"], tail_on + 20e-12),
         "gate_cm_mid_v": average(wave, ["gate_p", "gate_n"], middle),
         "gate_cm_stop_v": average(wave, ["gate_p", "gate_n"], tail_off),
@@ -98,21 +103,32 @@ def figures(wave, vdd, c1):
     edges = [edge for edge in crossings(wave["time"], wave["clk"], vdd / 2) if edge > 1e-9]
     if len(edges) < WARMUP + MEASURED:
         raise MeasureError(f"{len(edges)} clock edges, {WARMUP + MEASURED} expected")
-    measured = conversions(wave, vdd, MEASURED, skip=WARMUP)
-    plus_small, minus_small, plus_large, after_plus, minus_large, after_minus = measured
-    gain, large_signal_pct = small_and_large(plus_small, minus_small, plus_large, minus_large)
     at_opening, in_pulse = reference(wave, vdd, edges[1:WARMUP + MEASURED])
     twin = float(np.median(wave["twin"]))
-    result = {
-        "gain": gain,
-        "large_signal_pct": large_signal_pct,
-        "integration_ns": max(conversion.integration for conversion in measured) * 1e9,
-        "memory_mv": abs(after_plus.output - after_minus.output) / gain * 1e3,
+    early = {
         "reference_v": in_pulse[-1],
         "replica_level_v": twin,
         "reference_error_mv": abs(in_pulse[-1] - twin) * 1e3,
         "reference_step_mv": abs(at_opening[-MEASURED - 1] - at_opening[-MEASURED - 2]) * 1e3,
         "gate_reference_v": at_opening[-1],
+        "clock_to_tail_ps": clock_to_tail(wave, vdd, edges[WARMUP]) * 1e12,
+    }
+    try:
+        measured = conversions(wave, vdd, MEASURED, skip=WARMUP)
+    except MeasureError:
+        # Print what needs no finished conversion, so a run at a corner where ready never rises
+        # still shows its reference and its clock-to-tail delay; the run itself still fails
+        for key, value in early.items():
+            print(f"{key} = {value:.6g}")
+        raise
+    plus_small, minus_small, plus_large, after_plus, minus_large, after_minus = measured
+    gain, large_signal_pct = small_and_large(plus_small, minus_small, plus_large, minus_large)
+    result = {
+        "gain": gain,
+        "large_signal_pct": large_signal_pct,
+        "integration_ns": max(conversion.integration for conversion in measured) * 1e9,
+        "memory_mv": abs(after_plus.output - after_minus.output) / gain * 1e3,
+        **early,
         "cm_drop_second_cascode_v": second_cascode_drop(wave, vdd, plus_large),
     }
     result |= operating_points(wave, vdd, plus_small, c1)
