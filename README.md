@@ -24,7 +24,7 @@ blocks on their schematics. The drawn detect's sense node carries about 27 fF
 of wiring against about 100 fF of designed capacitance, so at typical the
 detect trips only once the outputs have bottomed out, and at slow no
 conversion completes. The figures come from one run of `.ci/run` on
-a clean clone of commit 4be1c84 with HOME unset (713 s on 8 cores, exit 0;
+a clean clone of commit 87bf4b2 with HOME unset (756 s on 8 cores, exit 0;
 `signoff/residue_amp.toml` and `signoff/cm_detect.toml` end SIGNOFF OPEN and
 `signoff/integrator.toml` SIGNOFF PASS); the schematic column repeats the
 earlier CI run on bd43028, before the core was drawn. The attempts at the drawn core are in
