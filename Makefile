@@ -6,9 +6,10 @@ BENCHES := gain offset noise energy droop sine sine_corners startup idle
 SIM := signoff sim $(CONFIG)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+LAYOUT := build/layout/integrator.gds build/layout/cm_detect.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables budget compare layout layout-plots test check signoff main block crossings range $(BENCHES)
+.PHONY: all setup tables budget compare layout layout-plots test check signoff main block crossings wiring range $(BENCHES)
 
 all: budget layout
 
@@ -35,30 +36,36 @@ compare: tables
 	$(PYTHON) sizing/compare.py
 
 # Integrator and cm_detect drawn with the kit's devices, and their plots for doc/
-layout: $(VENV)/.done
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.py spice/integrator.sp spice/cm_detect.sp $(VENV)/.done
 	$(PYTHON) layout/core.py
 
 layout-plots: layout
 	$(PYTHON) layout/plot.py
 
 # One bench at one corner, for example: make gain CORNER=slow
-$(BENCHES): $(VENV)/.done
+$(BENCHES): $(VENV)/.done $(LAYOUT)
 	$(SIM) $@ --corner $(CORNER)
 
 # One block bench at one corner, for example: make block BENCH=cm_detect CORNER=slow
 block:
 	python3 benches/blocks/run.py $(BENCH) $(CORNER)
 
-# Every block bench at the crossings of the ranges, outside CI
-crossings:
+# Every block bench, and the whole circuit's gain and sine, at the crossings of the ranges, outside CI
+crossings: $(VENV)/.done $(LAYOUT)
 	python3 benches/blocks/crossings.py
+
+# Detect block bench with the sense node's wiring at none, the drawn value and twice that, outside CI
+wiring:
+	python3 benches/blocks/detect_wiring.py
 
 # Sampled sine at typical over input common mode, source resistance and clock duty, outside CI
 range:
 	python3 benches/range.py
 
 # Main job: the 250 MS/s sine at typical, conversion by conversion
-main: $(VENV)/.done
+main: $(VENV)/.done $(LAYOUT)
 	$(SIM) sine --corner typical
 	@grep '^conversion' build/signoff/residue_amp.sim.sine/spec/sine/typical/post.log
 

@@ -1,7 +1,7 @@
 Residue amplifier droop bench
 .include fixture.sp
 
-.param large=33m warm=20
+.param large=33m warm=2
 .param begin={warm*4n+0.5n}
 
 * supply and the product's clock
@@ -17,7 +17,7 @@ binn inn_source 0 v=v(vcm)-v(input)/2
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
-tran 10p 90.6n 0 10p
+tran 10p 18.6n 0 10p
 wrdata droop.dat v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
 .endc
 .end

@@ -1,7 +1,7 @@
 Residue amplifier gain bench
 .include fixture.sp
 
-.param small=4m large=33m warm=20
+.param small=4m large=33m warm=2
 
 * supply and clock, first rising edge at 2 ns
 vsupply vdd 0 {vdd}
@@ -28,7 +28,7 @@ set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early) v(xdut.gate_p) v(xdut.gate_n)
 + v(xdut.xintegrator.c1p) v(xdut.xintegrator.c1n) v(xdut.xintegrator.line) v(xdut.cascode) v(xdut.tail)
 + v(xdut.vtop) v(xdut.bias) v(xdut.output_reset_b) v(xdut.xdetect.trip) v(twin_vtop) v(xdut.xdetect.sense) v(xdut.xdetect.first)
-tran 10p 105n 0 10p
+tran 10p 33n 0 10p
 wrdata gain.dat v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early) v(xdut.gate_p) v(xdut.gate_n)
 + v(xdut.xintegrator.c1p) v(xdut.xintegrator.c1n) v(xdut.xintegrator.line) v(xdut.cascode) v(xdut.tail)
 + v(xdut.vtop) v(xdut.bias) v(xdut.output_reset_b) v(xdut.xdetect.trip) v(twin_vtop) v(xdut.xdetect.sense) v(xdut.xdetect.first)

@@ -6,11 +6,11 @@ Residue amplifier clock-stop bench
 * supply
 vsupply vdd 0 {vdd}
 
-* clock: twenty conversions while the references settle, one held high for 1 us, one more,
+* clock: two conversions while the references settle, one held high for 1 us, one more,
 * 1 us stopped low, and one more
-vwarmup clock_source clock_rest pulse(0 {vdd} 2n 50p 50p 1.95n 4n 20)
-vclock clock_rest 0 pwl(0 0 82n 0 82.05n {vdd} 1082n {vdd} 1082.05n 0 1084n 0 1084.05n {vdd}
-+ 1086n {vdd} 1086.05n 0 2086n 0 2086.05n {vdd} 2088n {vdd} 2088.05n 0)
+vwarmup clock_source clock_rest pulse(0 {vdd} 2n 50p 50p 1.95n 4n 2)
+vclock clock_rest 0 pwl(0 0 10n 0 10.05n {vdd} 1010n {vdd} 1010.05n 0 1012n 0 1012.05n {vdd}
++ 1014n {vdd} 1014.05n 0 2014n 0 2014.05n {vdd} 2016n {vdd} 2016.05n 0)
 
 * residue-sized input held throughout
 vinp inp_source 0 {vdd/2+amplitude/2}
@@ -22,9 +22,9 @@ vinn inn_source 0 {vdd/2-amplitude/2}
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early) i(vsupply)
-tran 20p 2090n 0 1n
-meas tran current_high avg i(vsupply) from=982n to=1082n
-meas tran current_low avg i(vsupply) from=1986n to=2086n
+tran 20p 2018n 0 1n
+meas tran current_high avg i(vsupply) from=910n to=1010n
+meas tran current_low avg i(vsupply) from=1914n to=2014n
 let idle_high_ua = abs(current_high) * 1e6
 let idle_low_ua = abs(current_low) * 1e6
 print idle_high_ua idle_low_ua

@@ -7,8 +7,8 @@ Residue amplifier noise bench
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 
-* differential input: zero through twenty warm-up conversions and the held one, then +amplitude
-vinput input 0 pwl(0 0 84.5n 0 84.6n {amplitude})
+* differential input: zero through two warm-up conversions and the held one, then +amplitude
+vinput input 0 pwl(0 0 12.5n 0 12.6n {amplitude})
 binp inp_source 0 v=v(vcm)+v(input)/2
 binn inn_source 0 v=v(vcm)-v(input)/2
 
@@ -37,11 +37,11 @@ set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.sample_early) v(xdut.amplify) v(xdut.tail) v(xdut.gate_p)
 + v(xdut.gate_n) v(xdut.xintegrator.line)
-tran 20p 89n 0 20p
+tran 20p 17n 0 20p
 
 * window and operating point of the last zero-input conversion
-meas tran start when v(xdut.tail)=0.6 rise=1 from=82n
-meas tran stop when v(xdut.tail)=0.6 fall=1 from=82n
+meas tran start when v(xdut.tail)=0.6 rise=1 from=10n
+meas tran stop when v(xdut.tail)=0.6 fall=1 from=10n
 let middle = (start + stop) / 2
 let window = stop - start
 meas tran gate_level find v(xdut.gate_p) at=middle
@@ -49,9 +49,9 @@ meas tran line_level find v(xdut.xintegrator.line) at=middle
 meas tran output_level find v(outp) at=middle
 
 * sampling attenuation at the amplify edge, and the gain of the conversion with an input
-meas tran opening when v(xdut.sample_early)=0.6 fall=1 from=85n
-meas tran tail_on when v(xdut.tail)=0.6 rise=1 from=85n
-meas tran done when v(ready)=0.6 rise=1 from=85n
+meas tran opening when v(xdut.sample_early)=0.6 fall=1 from=13n
+meas tran tail_on when v(xdut.tail)=0.6 rise=1 from=13n
+meas tran done when v(ready)=0.6 rise=1 from=13n
 let input_difference = v(inp) - v(inn)
 let gate_difference = v(xdut.gate_p) - v(xdut.gate_n)
 let output_difference = v(outp) - v(outn)

@@ -1,7 +1,7 @@
 Residue amplifier offset bench
 .include fixture.sp
 
-.param small=4m warm=20
+.param small=4m warm=2
 .param begin={warm*4n+0.5n}
 
 * supply and clock
@@ -17,7 +17,7 @@ vinn inn_source 0 pwl(0 {vdd/2} {begin} {vdd/2} {begin+0.1n} {vdd/2-small/2} {be
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
-tran 20p 91n 0 20p
+tran 20p 19n 0 20p
 wrdata offset.dat v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
 .endc
 .end

@@ -17,7 +17,7 @@ vinn inn_source 0 sin({vdd/2} {-amplitude/2} {frequency} 0 0 0)
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
-tran 20p 162n 0 20p
+tran 20p 90n 0 20p
 wrdata sine.dat v(inp) v(inn) v(outp) v(outn) v(ready) v(clk) v(xdut.sample_early)
 .endc
 .end

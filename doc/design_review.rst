@@ -132,9 +132,8 @@ belongs to a part that is not built yet says so, and that part is listed in
      - The C1-node swing couples back through Cgd onto the floating gates, so
        the C1 term comes out about 16% low.
      - medium
-     - The (1 - m) term in the gain equation.
-     - Neutralization capacitors from each C1 node to the opposite gate
-       cancel the pair's Cgd; with them the gain rose from 12.1 to 15.6 V/V in
+     - The (1 - m) term in the gain equation, and neutralization capacitors
+       from each C1 node to the opposite gate that cancel the pair's Cgd; with them the gain rose from 12.1 to 15.6 V/V in
        the integrator block bench at typical, at the same charge.
      - ``gain`` bench; row ``model_gain``, whose model is not built yet.
    * - 14

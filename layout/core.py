@@ -29,6 +29,12 @@ TOP_VIA = 0.42
 # Space between devices of a row and between capacitor blocks, clear of Activ, Metal2 and Metal5 rules
 DEVICE_GAP = 1.2
 BLOCK_GAP = 2.4
+# Step of the search for a clear spine column
+SPINE_STEP = 0.3
+# Largest run of devices between two ties; the kit's latch-up rules allow 20 um from a tie
+TIE_SPACING = 30.0
+# Metal5 space between columns with their own bottom plates
+BOTTOM_GAP = 0.6
 CHANNEL_MARGIN = 1.0
 
 # Placement: rows from the bottom, each a list of instance names of the cell's schematic.
@@ -38,44 +44,37 @@ CHANNEL_MARGIN = 1.0
 FLOORPLANS = {
     "integrator": {
         "rows": [
-            ["ptap", "dummy:4", "xreplica/2", "xmp1", "xmn1", "xmn2", "xmp2", "xmn3", "xmp3", "xmp4",
-             "xmn4", "xreplica/2", "dummy:4", "ptap"],
-            ["ptap", "xcp", "xtail", "xcn", "xlinereplica", "xlineswitch", "xreplicaswitch", "xstepn",
-             "xbiasn", "ptap"],
-            ["ntap", "xrc1p", "xrop", "xroshort", "xron", "xrc1n", "xstepp", "xbiasp", "xreplicasource",
-             "xlinesource", "ntap"],
+            ["ptap", "dummy:5:0.25", "xreplica/2", "xmp1", "xmn1", "xmn2", "xmp2", "ptap", "xmn3", "xmp3", "xmp4",
+             "xmn4", "xreplica/2", "dummy:5:0.25", "ptap"],
+            ["ptap", "xcp", "xtail", "xcn", "ptap", "xlinereplica", "xlineswitch", "xreplicaswitch", "xstepn",
+             "xreplicareference", "ptap"],
+            ["ntap", "xrc1p", "xrop", "xroshort", "ntap", "xron", "xrc1n", "xstepp", "xreplicadiode",
+             "xreplicasource", "xlinesource", "xpark", "ntap"],
         ],
         # Capacitor blocks: columns of units, each column one top net ("dummy" on vss)
         "blocks": [
             [{"bottom": "vss", "rows": 4,
-              "columns": ["dummy", "xc1p", "xc1n", "xc1n", "xc1p", "xc1p", "xc1n", "xc1n", "xc1p", "dummy"]},
+              "columns": ["dummy", "xc1p", "xc1n", "xc1n", "xc1p", "xc1p", "xc1n", "xc1n", "xc1p", "xc1p", "xc1n",
+                          "dummy"]},
              {"bottom": "vss", "rows": 1, "columns": ["dummy", "xc2p", "xc2n", "dummy"]},
              {"bottom": "gate_n", "rows": 1, "columns": ["xneutralp"]},
-             {"bottom": "gate_p", "rows": 1, "columns": ["xneutraln"]}],
-            [{"bottom": "step", "rows": 4, "columns": ["xcb"] * 6},
-             {"bottom": "cascode", "rows": 4, "columns": ["xcl"] * 2},
-             {"bottom": "vss", "rows": 4, "columns": ["xcf"]}],
+             {"bottom": "gate_p", "rows": 1, "columns": ["xneutraln"]},
+             {"bottom": "tail", "rows": 1, "columns": ["xboostp", "xboostn"]}],
+            [{"bottom": "step", "rows": 4, "columns": ["xcb"] * 3},
+             {"bottom": "cascode", "rows": 3, "columns": ["xcl"]},
+             {"bottom": "vss", "rows": 5, "columns": ["xcf"]}],
         ],
     },
     "cm_detect": {
-        "rows": [
-            ["ptap", "xfirstn", "xsecondn", "xresetn", "xtripn", "xamplifyn", "xlatchn1", "xlatchn2",
-             "xlatchn3", "xlatchn4", "xrisen1", "xrisen2", "xhaltedn", "xrunn", "ptap"],
-            ["ptap", "xtailtrip", "xtailstop", "xtailidle", "xcascodetrip", "xcascodestop", "xcascodeidle",
-             "xlown1", "xlown2", "xreadyn1", "xreadyn2", "xreadyn", "ptap"],
-            ["ntap", "xfirstp", "xholdreset", "xholdstop", "xsecondp", "xresetp", "xtripp", "xamplifyp",
-             "xlatchp1", "xlatchp2", "xlatchp3", "xlatchp4", "xrisep1", "xrisep2", "ntap"],
-            ["ntap", "xhaltedp", "xrunp", "xtailup", "xtailkeep1", "xtailkeep2", "xcascodeup",
-             "xcascodekeep1", "xcascodekeep2", "xlowp1", "xlowp2", "xreadyp1", "xreadyp2", "xreadyp", "ntap"],
-        ],
+        "rows": [],
+        # Sense node's coupling and step capacitors as one matched group, common centroid in one row
         "blocks": [
-            [{"bottom": "outp", "rows": 1, "columns": ["xsensep"]},
-             {"bottom": "outn", "rows": 1, "columns": ["xsensen"]},
-             {"bottom": "reset", "rows": 1, "columns": ["xstep"]},
-             {"bottom": "second", "rows": 1, "columns": ["xregenerate"]}],
+            [{"bottom": ["vss", "farp", "farn", "arm", "farn", "farp", "vss"], "rows": 1,
+              "columns": ["dummy", "xcouplep", "xcouplen", "xstep", "xcouplen", "xcouplep", "dummy"]}],
         ],
-        # Keep the sense node's devices and capacitors in neighbouring rows, so its wire stays short
-        "order": ["row 1", "row 0", "row 2", "blocks 0", "row 3"],
+        # Pack the rest in rows of about this width, um
+        "auto_width": 60.0,
+        "order": ["blocks 0", "auto caps", "auto rows"],
     },
 }
 
@@ -95,7 +94,8 @@ def parse_value(text):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def read_subckt(cell):
+def read_definitions(cell):
+    """Every subcircuit of the cell's file: ports, default parameters and device lines."""
     lines = (SPICE / f"{cell}.sp").read_text().splitlines()
     joined = []
     for line in lines:
@@ -103,20 +103,48 @@ def read_subckt(cell):
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             joined.append(line)
-    ports, devices, inside = None, {}, False
+    definitions, current = {}, None
     for line in joined:
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == cell:
-            ports, inside = words[2:], True
+        if words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=") for word in words[2:] if "=" in word)
+            current = definitions[words[1]] = {"ports": ports, "defaults": defaults, "lines": []}
         elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            nets = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=") for word in words[1:] if "=" in word)
-            devices[words[0]] = {"model": nets[-1], "nets": nets[:-1],
-                                 **{key: parse_value(value) for key, value in params.items()}}
-    if ports is None:
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return definitions
+
+
+def expand(definitions, name, connections, params, prefix, devices):
+    """Flatten one subcircuit into kit devices named by their instance path (xgate.xp)."""
+    definition = definitions[name]
+    nets = dict(zip(definition["ports"], connections))
+    values = {**definition["defaults"], **params}
+    for words in definition["lines"]:
+        terminals = [word for word in words[1:] if "=" not in word]
+        settings = dict(word.split("=") for word in words[1:] if "=" in word)
+        # Substitute a parameter given as {name}
+        settings = {key: values.get(value.strip("{}"), value) if value.startswith("{") else value
+                    for key, value in settings.items()}
+        model, pins = terminals[-1], terminals[:-1]
+        local = [nets.get(pin, pin if prefix == "" else f"{prefix}{pin}") for pin in pins]
+        instance = f"{prefix}{words[0]}"
+        if model in definitions:
+            expand(definitions, model, local, settings, f"{instance}.", devices)
+        else:
+            devices[instance] = {"model": model, "nets": local,
+                                 **{key: parse_value(value) for key, value in settings.items()}}
+
+
+def read_subckt(cell):
+    definitions = read_definitions(cell)
+    if cell not in definitions:
         raise LayoutError(f"no subcircuit {cell} in spice/{cell}.sp")
+    ports = definitions[cell]["ports"]
+    devices = {}
+    expand(definitions, cell, ports, {}, "", devices)
     return ports, devices
 
 
@@ -262,12 +290,18 @@ class Tap:
 
 
 class CapBlock:
-    """Unit MIM capacitors in columns; each column's top plates share a TopMetal1 strap."""
+    """Unit MIM capacitors in columns; each column's top plates share a TopMetal1 strap.
+
+    bottom is one net for the whole block, or a list with one bottom net a column, for a matched
+    group whose columns share their top net and differ in their bottom plates."""
 
     def __init__(self, kit, size, columns, rows, bottom):
-        self.kit, self.size, self.columns, self.rows, self.bottom = kit, size, columns, rows, bottom
-        # Abut the units' Metal5 plates, which the PCell draws 0.6 um beyond the MIM
-        self.pitch = size + 1.2
+        self.kit, self.size, self.columns, self.rows = kit, size, columns, rows
+        self.split = isinstance(bottom, list)
+        self.bottoms = bottom if self.split else [bottom] * len(columns)
+        # Abut the units' Metal5 plates, which the PCell draws 0.6 um beyond the MIM; split
+        # bottoms keep Metal5's spacing between columns
+        self.pitch = size + 1.2 + (BOTTOM_GAP if self.split else 0.0)
         self.left = -0.6
         self.width = self.pitch * (len(columns) - 1) + size + 1.2
         self.height = self.pitch * (rows - 1) + size + 1.2
@@ -276,7 +310,7 @@ class CapBlock:
         return self.columns
 
     def down_nets(self):
-        return [self.bottom]
+        return ordered(self.bottoms)
 
     def draw(self, cell, x, y):
         dx = x - self.left
@@ -287,8 +321,10 @@ class CapBlock:
             cx = dx + column * self.pitch
             for row in range(self.rows):
                 cell.add(gdstk.Reference(self.kit, (cx, y + 0.6 + row * self.pitch)))
-            # Fill the gaps between units of a block on Metal5, so the bottom plates are one piece
+            # Fill the gaps between units of a column on Metal5, so its bottom plates are one piece
             rect(cell, "m5", cx - 0.6, y, cx + self.size + 0.6, block_top)
+            if not self.split and column + 1 < len(self.columns):
+                rect(cell, "m5", cx + self.size + 0.6, y, cx + self.pitch - 0.6, block_top)
             # Take the column's strap above the block and down to Metal4
             center = cx + (top_plate[0][0] + top_plate[1][0]) / 2
             pad = block_top + 0.6 + 0.65
@@ -299,15 +335,27 @@ class CapBlock:
             square(cell, "topvia1", center, pad, TOP_VIA)
             square(cell, "via4", center, pad, VIA)
             ups.append((center, pad, net, "m4"))
-        # Take the bottom plates down to Metal4 through a tab under the first column
+        # Take the bottom plates down to Metal4 through a tab, under the first column where they are
+        # one piece and under every column where each column has its own
         tab = y - 0.8
-        left = dx - 0.6
-        rect(cell, "m5", left, tab - 0.5, left + 1.6, y)
-        square(cell, "via4", left + 0.8, tab, VIA)
-        return ups, [(left + 0.8, tab, self.bottom, "m4")]
+        downs = []
+        for column, net in enumerate(self.bottoms):
+            if column and not self.split:
+                break
+            left = dx + column * self.pitch - 0.6
+            rect(cell, "m5", left, tab - 0.5, left + 1.6, y)
+            square(cell, "via4", left + 0.8, tab, VIA)
+            downs.append((left + 0.8, tab, net, "m4"))
+        return ups, downs
 
 
 # Cell assembly
+
+def dummy_size(name):
+    """Finger width and length of a dummy named dummy:W or dummy:W:L, in um."""
+    sizes = [float(value) for value in name.split(":")[1:]]
+    return sizes[0], sizes[1] if len(sizes) > 1 else 0.13
+
 
 def build_items(cell_name, devices, kit_cells):
     plan = FLOORPLANS[cell_name]
@@ -319,8 +367,8 @@ def build_items(cell_name, devices, kit_cells):
                 items.append(Tap(kit_cells[(name + "1",)], "vss" if name == "ptap" else "vdd"))
                 continue
             if name.startswith("dummy:"):
-                finger = float(name.split(":")[1])
-                items.append(Mos(kit_cells[mos_key("nmos", 2 * finger, 0.13, 2)], ["vss"] * 3, "n"))
+                finger, length = dummy_size(name)
+                items.append(Mos(kit_cells[mos_key("nmos", 2 * finger, length, 2)], ["vss"] * 3, "n"))
                 continue
             base, _, parts = name.partition("/")
             device = devices[base]
@@ -339,9 +387,13 @@ def build_items(cell_name, devices, kit_cells):
         items = []
         for block in blocks:
             columns, size = [], None
-            for prefix in block["columns"]:
+            split = isinstance(block["bottom"], list)
+            for index, prefix in enumerate(block["columns"]):
+                bottom = block["bottom"][index] if split else block["bottom"]
                 if prefix == "dummy":
                     columns.append("vss")
+                    if split and bottom != "vss":
+                        raise LayoutError(f"{cell_name}: a dummy column's bottom plate must be on vss")
                     continue
                 matches = sorted((name for name in devices if name.startswith(prefix) and name not in used
                                   and (name == prefix or re.fullmatch(re.escape(prefix) + r"\d+", name))),
@@ -352,7 +404,7 @@ def build_items(cell_name, devices, kit_cells):
                 tops = {devices[name]["nets"][0] for name in taken}
                 bottoms = {devices[name]["nets"][1] for name in taken}
                 sizes = {devices[name]["w"] for name in taken}
-                if len(tops) != 1 or bottoms != {block["bottom"]} or len(sizes) != 1:
+                if len(tops) != 1 or bottoms != {bottom} or len(sizes) != 1:
                     raise LayoutError(f"{cell_name}: {prefix} units differ from the block's nets or size")
                 used.update(taken)
                 columns.append(tops.pop())
@@ -360,18 +412,81 @@ def build_items(cell_name, devices, kit_cells):
             items.append(CapBlock(kit_cells[cap_key(size or 3.6)], size or 3.6, columns, block["rows"],
                                   block["bottom"]))
         block_rows.append(items)
+    auto = {}
+    if "auto_width" in plan:
+        auto = auto_rows(plan["auto_width"], devices, used, kit_cells)
     missing = sorted(set(devices) - used)
     if missing:
         raise LayoutError(f"{cell_name}: not placed: {', '.join(missing)}")
-    return rows, block_rows
+    return rows, block_rows, auto
+
+
+def pack(items, width, tie):
+    """Split items into rows of at most width, each between two ties and with a tie at least
+    every TIE_SPACING, for the latch-up rules."""
+    rows, row, used, since_tie = [], [], 0.0, 0.0
+    for item in items:
+        if row and used + item.width > width:
+            rows.append([tie(), *row, tie()])
+            row, used, since_tie = [], 0.0, 0.0
+        if row and since_tie + item.width > TIE_SPACING:
+            row.append(tie())
+            since_tie = 0.0
+        row.append(item)
+        used += item.width + DEVICE_GAP
+        since_tie += item.width + DEVICE_GAP
+    if row:
+        rows.append([tie(), *row, tie()])
+    return rows
+
+
+def auto_rows(width, devices, used, kit_cells):
+    """Rows for the devices that no row or block of the plan names, in netlist order."""
+    groups = {"n": [], "p": [], "caps": []}
+    for name, device in devices.items():
+        if name in used:
+            continue
+        if device["model"] == "cap_cmim":
+            top, bottom = device["nets"][:2]
+            groups["caps"].append(CapBlock(kit_cells[cap_key(device["w"])], device["w"], [top], 1, bottom))
+        else:
+            drain, gate, source, body = device["nets"]
+            polarity = "n" if "nmos" in device["model"] else "p"
+            if body != ("vss" if polarity == "n" else "vdd"):
+                raise LayoutError(f"{name}: body on {body}, not on the row's tie")
+            kit = kit_cells[mos_key(device["model"], device["w"], device["l"], int(device.get("ng", 1)))]
+            groups[polarity].append(Mos(kit, [drain, gate, source], polarity))
+        used.add(name)
+    # Pair each NMOS row with the PMOS row of the same gates, so that most nets stay in two rows
+    pairs, start = [], {"n": 0, "p": 0}
+    while start["n"] < len(groups["n"]) or start["p"] < len(groups["p"]):
+        pair = {}
+        for polarity in "np":
+            used_width, end = 0.0, start[polarity]
+            while end < len(groups[polarity]) and (end == start[polarity] or used_width + groups[polarity][end].width <= width):
+                used_width += groups[polarity][end].width + DEVICE_GAP
+                end += 1
+            pair[polarity] = groups[polarity][start[polarity]:end]
+            start[polarity] = end
+        pairs.append(pair)
+    rows = []
+    for pair in pairs:
+        if pair["n"]:
+            rows += pack(pair["n"], 2 * width, lambda: Tap(kit_cells[("ptap1",)], "vss"))
+        if pair["p"]:
+            rows += pack(pair["p"], 2 * width, lambda: Tap(kit_cells[("ntap1",)], "vdd"))
+    return {"rows": rows, "caps": [groups["caps"][k:k + 6] for k in range(0, len(groups["caps"]), 6)]}
 
 
 def kit_requests(devices):
-    requests = {("ptap1",): ("ptap1", {}), ("ntap1",): ("ntap1", {"w": "1u", "l": "1u"}),
-                mos_key("nmos", 8.0, 0.13, 2): ("nmos", {"w": "8u", "l": "0.13u", "ng": "2"})}
+    requests = {("ptap1",): ("ptap1", {}), ("ntap1",): ("ntap1", {"w": "1u", "l": "1u"})}
     for cell_name, plan in FLOORPLANS.items():
         for names in plan["rows"]:
             for name in names:
+                if name.startswith("dummy:"):
+                    finger, length = dummy_size(name)
+                    key = mos_key("nmos", 2 * finger, length, 2)
+                    requests[key] = ("nmos", {"w": f"{key[1]:g}u", "l": f"{key[2]:g}u", "ng": "2"})
                 base, _, parts = name.partition("/")
                 if base not in devices[cell_name]:
                     continue
@@ -381,6 +496,10 @@ def kit_requests(devices):
                 key = mos_key(device["model"], device["w"] / share, device["l"], fingers)
                 requests[key] = (key[0], {"w": f"{key[1]:g}u", "l": f"{key[2]:g}u", "ng": str(fingers)})
         for name, device in devices[cell_name].items():
+            if "mos" in device["model"]:
+                fingers = int(device.get("ng", 1))
+                key = mos_key(device["model"], device["w"], device["l"], fingers)
+                requests[key] = (key[0], {"w": f"{key[1]:g}u", "l": f"{key[2]:g}u", "ng": str(fingers)})
             if device["model"] == "cap_cmim":
                 key = cap_key(device["w"])
                 requests[key] = ("cmim", {"w": f"{key[1]:g}u", "l": f"{key[1]:g}u"})
@@ -395,10 +514,18 @@ def build_cell(cell_name, library, kit_cells, devices):
     """Place the rows from the bottom, each between a lower channel for gates and bottom plates
     and an upper channel for drains, sources, ties and top plates."""
     cell = library.new_cell(cell_name)
-    rows, block_rows = build_items(cell_name, devices, kit_cells)
+    rows, block_rows, auto = build_items(cell_name, devices, kit_cells)
     order = FLOORPLANS[cell_name].get("order")
-    sequence = rows + block_rows if order is None else [
-        (rows if kind == "row" else block_rows)[int(index)] for kind, index in (step.split() for step in order)]
+    if order is None:
+        sequence = rows + block_rows + auto.get("caps", []) + auto.get("rows", [])
+    else:
+        sequence = []
+        for step in order:
+            kind, index = step.split()
+            if kind == "auto":
+                sequence += auto[index]
+            else:
+                sequence.append((rows if kind == "row" else block_rows)[int(index)])
     channels, y = [], 0.0
     for items in sequence:
         down_nets = ordered(net for item in items for net in item.down_nets())
@@ -426,6 +553,21 @@ def draw_well(cell, channel):
         rect(cell, "nwell", -0.6, row["bottom"] - 1.0, row["right"] - DEVICE_GAP + 0.6, row["top"] + 0.5)
 
 
+def local_spine(start, low, high, net, obstacles, left, right):
+    """A column near start whose Metal4 keeps its spacing from every other net's wire between low and high."""
+    clearance = TRACK + 0.3
+    for step in range(int((right - left) / SPINE_STEP) + 1):
+        for x in (start + step * SPINE_STEP, start - step * SPINE_STEP):
+            if not left <= x <= right:
+                continue
+            # A wire of the same net may share the column exactly, never sit beside it
+            if all(abs(x - other) >= clearance or bottom > high or top < low
+                   or (owner == net and abs(x - other) < 0.001)
+                   for other, bottom, top, owner in obstacles):
+                return x
+    return None
+
+
 def route(cell, channels, ports):
     spans = {}
     track_y = {}
@@ -433,19 +575,36 @@ def route(cell, channels, ports):
         for k, net in enumerate(channel["nets"]):
             track_y[index, net] = channel["base"] + (k + 0.5) * TRACK_PITCH
             spans.setdefault(net, []).append(index)
-    # Run each net that spans channels on a Metal4 spine at the side nearer its terminals
+    # Run each net that spans channels on a Metal4 spine among its terminals, in the first column
+    # clear of every other Metal4 wire over its height; vss, and a net with no clear column, take
+    # the side nearer its terminals
     right = max(channel["row"]["right"] for channel in channels) + 1.0
     middle = right / 2
+    obstacles = []
+    for index, channel in enumerate(channels):
+        for x, y, net, layer in channel["terminals"]:
+            if layer == "m4":
+                ty = track_y[index, net]
+                obstacles.append((x, min(y, ty) - 0.3, max(y, ty) + 0.3, net))
     spine_x, sides = {}, {"left": 0, "right": 0}
-    for net, indexes in sorted(spans.items()):
-        if len(indexes) > 1:
-            xs = [x for index in indexes for x, _, n, _ in channels[index]["terminals"] if n == net]
-            if net != "vss" and sum(xs) / len(xs) < middle:
-                spine_x[net] = -1.2 - sides["left"] * TRACK_PITCH
-                sides["left"] += 1
-            else:
-                spine_x[net] = right + sides["right"] * TRACK_PITCH
-                sides["right"] += 1
+    for net, indexes in sorted(spans.items(), key=lambda item: -len(item[1])):
+        if len(indexes) < 2:
+            continue
+        xs = sorted(x for index in indexes for x, _, n, _ in channels[index]["terminals"] if n == net)
+        low = min(track_y[index, net] for index in indexes) - 0.3
+        high = max(track_y[index, net] for index in indexes) + 0.3
+        if net != "vss":
+            found = local_spine(xs[len(xs) // 2], low, high, net, obstacles, 0.0, right - 1.0)
+            if found is not None:
+                spine_x[net] = found
+                obstacles.append((found, low, high, net))
+                continue
+        if net != "vss" and sum(xs) / len(xs) < middle:
+            spine_x[net] = -1.2 - sides["left"] * TRACK_PITCH
+            sides["left"] += 1
+        else:
+            spine_x[net] = right + sides["right"] * TRACK_PITCH
+            sides["right"] += 1
     for index, channel in enumerate(channels):
         for net in channel["nets"]:
             ty = track_y[index, net]

@@ -7,6 +7,9 @@ from .waveform import MeasureError, at, crossings
 # Output read this long after ready rises, when the outputs hold
 SETTLE = 100e-12
 
+# Conversions before the measured ones, which the start-up row allows for the references
+WARMUP = 2
+
 
 @dataclass
 class Conversion:

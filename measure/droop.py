@@ -1,10 +1,9 @@
 # Droop figure
 
 from .bench import conversion_wave, exit_with
-from .conversions import conversions
+from .conversions import WARMUP, conversions
 from .waveform import MeasureError, at
 
-WARMUP = 20
 CONVERSIONS = 2
 WINDOW = 2e-9
 

@@ -5,14 +5,13 @@ import sys
 import numpy as np
 
 from .bench import exit_with
-from .conversions import conversions, small_and_large
+from .conversions import WARMUP, conversions, small_and_large
 from .waveform import MeasureError, at, crossings, read, slope
 
 PROBES = {"early": "xdut.sample_early", "gate_p": "xdut.gate_p", "gate_n": "xdut.gate_n",
           "c1p": "xdut.xintegrator.c1p", "c1n": "xdut.xintegrator.c1n", "line": "xdut.xintegrator.line",
           "cascode": "xdut.cascode", "tail": "xdut.tail", "vtop": "xdut.vtop", "bias": "xdut.bias",
           "reset_b": "xdut.output_reset_b", "trip": "xdut.xdetect.trip", "twin": "twin_vtop"}
-WARMUP = 20
 MEASURED = 6
 
 
@@ -86,6 +85,13 @@ def second_cascode_drop(wave, vdd, conversion):
     return np.max(common[inside]) - at(time, common, moment)
 
 
+def low_output(wave, vdd, conversion):
+    """Lower output when the tail turns off, in a large-input conversion."""
+    _, _, tail_off = timing(wave, vdd, conversion)
+    time = wave["time"]
+    return min(at(time, wave["outp"], tail_off), at(time, wave["outn"], tail_off))
+
+
 def reference(wave, vdd, edges):
     """Reference at the top-plate opening of each clock edge, and at the end of the bias pulse before it."""
     time = wave["time"]
@@ -109,7 +115,7 @@ def figures(wave, vdd, c1):
         "reference_v": in_pulse[-1],
         "replica_level_v": twin,
         "reference_error_mv": abs(in_pulse[-1] - twin) * 1e3,
-        "reference_step_mv": abs(at_opening[-MEASURED - 1] - at_opening[-MEASURED - 2]) * 1e3,
+        "reference_step_mv": abs(at_opening[WARMUP - 1] - at_opening[WARMUP - 2]) * 1e3,
         "gate_reference_v": at_opening[-1],
         "clock_to_tail_ps": clock_to_tail(wave, vdd, edges[WARMUP]) * 1e12,
     }
@@ -130,6 +136,7 @@ def figures(wave, vdd, c1):
         "memory_mv": abs(after_plus.output - after_minus.output) / gain * 1e3,
         **early,
         "cm_drop_second_cascode_v": second_cascode_drop(wave, vdd, plus_large),
+        "low_output_33mv_v": low_output(wave, vdd, plus_large),
     }
     result |= operating_points(wave, vdd, plus_small, c1)
     return result

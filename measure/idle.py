@@ -1,9 +1,8 @@
 # Clock-stop figures
 
 from .bench import conversion_wave, exit_with
-from .conversions import conversions
+from .conversions import WARMUP, conversions
 
-WARMUP = 20
 CONVERSIONS = 3
 
 

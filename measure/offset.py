@@ -1,9 +1,8 @@
 # Offset figure
 
 from .bench import conversion_wave, exit_with
-from .conversions import conversions, two_point_gain
+from .conversions import WARMUP, conversions, two_point_gain
 
-WARMUP = 20
 CONVERSIONS = 2
 
 

@@ -1,9 +1,10 @@
 * Gain trim capacitors
 
 .subckt trim_switch out unit enable vdd vss
-* 1u transmission gate: 0.5 fF of junction on the output when open
-xn out enable unit vss sg13_lv_nmos w=1u l=0.13u
-xp out enable_b unit vdd sg13_lv_pmos w=1u l=0.13u
+* 4u transmission gate: an enabled unit follows the output reset within about 30 ps at slow, where
+* the 1u gate left 0.5 mV of memory; about 2 fF of junction on the output when open
+xn out enable unit vss sg13_lv_nmos w=4u l=0.13u
+xp out enable_b unit vdd sg13_lv_pmos w=4u l=0.13u
 * minimum inverter for the complement, static in use
 xi enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 xip enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u

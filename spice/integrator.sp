@@ -3,31 +3,38 @@
 .subckt integrator gate_p gate_n outp outn vtop cascode tail output_reset_b bias vdd vss
 
 * input pair, four matched instances a side
-* 32u/0.13u each: most current per gate capacitance, 0.5 mA a side at ss 105 C for the integration time
-xmp1 c1p gate_p source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmp2 c1p gate_p source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmp3 c1p gate_p source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmp4 c1p gate_p source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmn1 c1n gate_n source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmn2 c1n gate_n source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmn3 c1n gate_n source vss sg13_lv_nmos w=32u l=0.13u ng=8
-xmn4 c1n gate_n source vss sg13_lv_nmos w=32u l=0.13u ng=8
+* 25u/0.25u: 25 um2 a side for offset, and about 0.5 mA a side at mid-integration (typical)
+xmp1 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmp2 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmp3 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmp4 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmn1 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmn2 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmn3 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
+xmn4 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
 
 * neutralization, C1 of each side onto the opposite gate
-* 5.6u square, 32 fF: cancels the pair's Cgd, which cut the C1 term by a quarter
+* 5.6u square, 48 fF: about the pair's own Cgd (0.6 fF/um), so the differential Miller loss cancels
 xneutralp c1p gate_n cap_cmim w=5.6u l=5.6u
 xneutraln c1n gate_p cap_cmim w=5.6u l=5.6u
 
+* gate boost from the tail drive
+* 7.2u square, 80 fF: lifts both gates by about 0.07 VDD as the tail rises, which offsets the
+* common-mode drop that the source edge, Cgd and the neutralization give up to mid-integration
+xboostp gate_p tail cap_cmim w=7.2u l=7.2u
+xboostn gate_n tail cap_cmim w=7.2u l=7.2u
+
 * tail switch
-* 30u/0.13u: about 30 mV drop at 2 mA in deep triode
-xtail source tail vss vss sg13_lv_nmos w=30u l=0.13u ng=6
+* 10u: about 60 ohm, about 70 mV at mid-integration (typical). The drop is common mode only, so it
+* costs no differential gm and it evens out the pair current over the corners.
+xtail source tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * cascode pair, p side into outp so the gain is non-inverting
-* 64u/0.13u: low density, so C1 keeps little of the differential at the stop
-xcp outp line c1p vss sg13_lv_nmos w=64u l=0.13u ng=16
-xcn outn line c1n vss sg13_lv_nmos w=64u l=0.13u ng=16
+* 24u: small turn-on charge on the line and little drain capacitance on the outputs
+xcp outp line c1p vss sg13_lv_nmos w=24u l=0.13u ng=6
+xcn outn line c1n vss sg13_lv_nmos w=24u l=0.13u ng=6
 
-* C1, sixteen 20 fF units a side
+* C1, twenty 20 fF units a side: C1 about 1.8 times Co with the wiring
 xc1p1 c1p vss cap_cmim w=3.6u l=3.6u
 xc1p2 c1p vss cap_cmim w=3.6u l=3.6u
 xc1p3 c1p vss cap_cmim w=3.6u l=3.6u
@@ -44,6 +51,10 @@ xc1p13 c1p vss cap_cmim w=3.6u l=3.6u
 xc1p14 c1p vss cap_cmim w=3.6u l=3.6u
 xc1p15 c1p vss cap_cmim w=3.6u l=3.6u
 xc1p16 c1p vss cap_cmim w=3.6u l=3.6u
+xc1p17 c1p vss cap_cmim w=3.6u l=3.6u
+xc1p18 c1p vss cap_cmim w=3.6u l=3.6u
+xc1p19 c1p vss cap_cmim w=3.6u l=3.6u
+xc1p20 c1p vss cap_cmim w=3.6u l=3.6u
 xc1n1 c1n vss cap_cmim w=3.6u l=3.6u
 xc1n2 c1n vss cap_cmim w=3.6u l=3.6u
 xc1n3 c1n vss cap_cmim w=3.6u l=3.6u
@@ -60,41 +71,50 @@ xc1n13 c1n vss cap_cmim w=3.6u l=3.6u
 xc1n14 c1n vss cap_cmim w=3.6u l=3.6u
 xc1n15 c1n vss cap_cmim w=3.6u l=3.6u
 xc1n16 c1n vss cap_cmim w=3.6u l=3.6u
+xc1n17 c1n vss cap_cmim w=3.6u l=3.6u
+xc1n18 c1n vss cap_cmim w=3.6u l=3.6u
+xc1n19 c1n vss cap_cmim w=3.6u l=3.6u
+xc1n20 c1n vss cap_cmim w=3.6u l=3.6u
 
-* C2, one unit a side
+* C2, one unit a side, matched to the C1 units; the trim adds to it
 xc2p outp vss cap_cmim w=3.6u l=3.6u
 xc2n outn vss cap_cmim w=3.6u l=3.6u
 
 * C1 reset to VDD whenever the tail is off
-* 3u: C1 back at VDD within 1.5 ns at slow, so the cascodes are cut off through the hold
-xrc1p c1p tail vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrc1n c1n tail vdd vdd sg13_lv_pmos w=3u l=0.13u
+* 4u: C1 back at VDD within 1.5 ns at slow
+xrc1p c1p tail vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrc1n c1n tail vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* output reset at the amplify edge, with a short across the outputs
-* 12u to VDD and 8u across: the held differential falls below 1 mV within the pulse at slow
-xrop outp output_reset_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xron outn output_reset_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* output reset with a short across the outputs
+* 10u to VDD and 16u across: outputs within 1 mV of each other 0.1 ns after the tail edge at slow
+xrop outp output_reset_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xron outn output_reset_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xroshort outp output_reset_b outn vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* bias complement
-xbiasp bias_b bias vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbiasn bias_b bias vss vss sg13_lv_nmos w=0.5u l=0.13u
-
 * beta1 step drive, low in the bias pulse
-* 8u/4u: the 400 fF step settles within 0.2 ns of the pulse end
-xstepp step bias vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xstepn step bias vss vss sg13_lv_nmos w=4u l=0.13u
+* 4u/2u: the 220 fF step settles within 0.3 ns of the pulse edges
+xstepp step bias vdd vdd sg13_lv_pmos w=4u l=0.13u
+xstepn step bias vss vss sg13_lv_nmos w=2u l=0.13u
 
-* reference replica, pair length, on only in the bias pulse
-* 160u: about 1 uA/um, near the threshold, so the overdrive comes from the step
-xreplica vtop vtop replica_source vss sg13_lv_nmos w=160u l=0.13u ng=40
-* 8u: under 10 mV across the switch
-xreplicaswitch replica_source bias vss vss sg13_lv_nmos w=8u l=0.13u
-* 4u/0.5u: twice the 2u source, which left the joined top plates 0.14 V short of the replica at slow;
-* they still end about 31 mV from the replica's own level (gain bench, reference_error_mv)
-xreplicasource vtop bias_b vdd vdd sg13_lv_pmos w=4u l=0.5u
+* reference replica at the pair length, on only in the bias pulse
+* 160u: about 0.9 uA/um at typical, where its level moves little with its current
+xreplica vtop vtop replica_source vss sg13_lv_nmos w=160u l=0.25u ng=32
+* 20u: the first discharge from above draws several mA
+xreplicaswitch replica_source bias vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* beta1 step, twenty-four 20 fF units onto the joined top plates
+* replica current
+* The reference is an NMOS at full gate drive, whose current holds within about 15% at typical,
+* slow and fast, where a resistor or a PMOS from VDD gives 0.6 to 1.5 times. 1u/2u sets about
+* 55 uA at typical, and the 10u mirror gives the replica about 140 uA.
+xreplicareference reference_gate bias vss vss sg13_lv_nmos w=1u l=2u
+xreplicadiode reference_gate reference_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
+xreplicasource vtop reference_gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4
+
+* Hold vtop near VDD while the clock is stopped, so the replica settles the joined
+* plates from above, where it is fastest. Under 1 uA, about 0.2 mV a cycle.
+xpark vtop vss vdd vdd sg13_lv_pmos w=0.3u l=10u
+
+* beta1 step, twelve 20 fF units onto the joined top plates
 xcb1 vtop step cap_cmim w=3.6u l=3.6u
 xcb2 vtop step cap_cmim w=3.6u l=3.6u
 xcb3 vtop step cap_cmim w=3.6u l=3.6u
@@ -107,38 +127,21 @@ xcb9 vtop step cap_cmim w=3.6u l=3.6u
 xcb10 vtop step cap_cmim w=3.6u l=3.6u
 xcb11 vtop step cap_cmim w=3.6u l=3.6u
 xcb12 vtop step cap_cmim w=3.6u l=3.6u
-xcb13 vtop step cap_cmim w=3.6u l=3.6u
-xcb14 vtop step cap_cmim w=3.6u l=3.6u
-xcb15 vtop step cap_cmim w=3.6u l=3.6u
-xcb16 vtop step cap_cmim w=3.6u l=3.6u
-xcb17 vtop step cap_cmim w=3.6u l=3.6u
-xcb18 vtop step cap_cmim w=3.6u l=3.6u
-xcb19 vtop step cap_cmim w=3.6u l=3.6u
-xcb20 vtop step cap_cmim w=3.6u l=3.6u
-xcb21 vtop step cap_cmim w=3.6u l=3.6u
-xcb22 vtop step cap_cmim w=3.6u l=3.6u
-xcb23 vtop step cap_cmim w=3.6u l=3.6u
-xcb24 vtop step cap_cmim w=3.6u l=3.6u
 
-* cascode line: eight units stepped by the detect's cascode drive, four fixed
+* cascode line: three units stepped by the cascode drive, five fixed
 xcl1 line cascode cap_cmim w=3.6u l=3.6u
 xcl2 line cascode cap_cmim w=3.6u l=3.6u
 xcl3 line cascode cap_cmim w=3.6u l=3.6u
-xcl4 line cascode cap_cmim w=3.6u l=3.6u
-xcl5 line cascode cap_cmim w=3.6u l=3.6u
-xcl6 line cascode cap_cmim w=3.6u l=3.6u
-xcl7 line cascode cap_cmim w=3.6u l=3.6u
-xcl8 line cascode cap_cmim w=3.6u l=3.6u
 xcf1 line vss cap_cmim w=3.6u l=3.6u
 xcf2 line vss cap_cmim w=3.6u l=3.6u
 xcf3 line vss cap_cmim w=3.6u l=3.6u
 xcf4 line vss cap_cmim w=3.6u l=3.6u
+xcf5 line vss cap_cmim w=3.6u l=3.6u
 
-* line replica, cascode length, sets the line's hold level in the bias pulse
-* 24u: about 2 uA/um, so the hold level sits just below the cascodes' threshold
-xlinereplica line line line_source vss sg13_lv_nmos w=24u l=0.13u ng=6
+* line replica at the cascodes' density, on only in the bias pulse
+* 4u on about 55 uA from the mirror: C1 ends at 0.25 V (slow) to 0.32 V (fast)
+xlinereplica line line line_source vss sg13_lv_nmos w=4u l=0.13u
 xlineswitch line_source bias vss vss sg13_lv_nmos w=2u l=0.13u
-* 1u/0.5u: about 50 uA into the line replica in the pulse, so the line settles from below in a few conversions
-xlinesource line bias_b vdd vdd sg13_lv_pmos w=1u l=0.5u
+xlinesource line reference_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 .ends integrator

@@ -1,9 +1,9 @@
 * Residue amplifier block connections
 
-xphase clk sample sample_b sample_early amplify amplify_b output_reset_b bias vdd vss phase_generator
+xphase clk sample sample_b sample_early amplify amplify_b output_reset_b bias tail vdd vss phase_generator
 xsampler inp inn vcm vtop gate_p gate_n sample sample_b sample_early amplify amplify_b vdd vss sampler
 xintegrator gate_p gate_n outp outn vtop cascode tail output_reset_b bias vdd vss integrator
-xdetect outp outn amplify output_reset_b cascode tail ready vdd vss cm_detect
+xdetect outp outn amplify output_reset_b bias cascode tail ready vdd vss cm_detect
 xtrim outp outn trim0 trim1 trim2 vdd vss gain_trim
 
 * estimated wire loads between the undrawn blocks; the nets of the drawn integrator and cm_detect
