@@ -548,3 +548,81 @@ an inverter whose trip point moves with the corner; the drawn node's wiring
 is a quarter of its capacitance, and the trip is steep in the ratio. The
 extracted figures of every row are in the CI run and the open rows in
 ``signoff/pending``.
+
+Third cut
+=========
+
+The third cut follows the third revision of the architecture. Block figures
+come from ``make block BENCH=... CORNER=...``. The integrator's block bench
+drives the core with ideal phases and a stand-in stop that turns the tail and
+cascode drive off 90 ps after the outputs' common mode has fallen by VDD/4.
+
+Overdrive lost at slow
+----------------------
+
+The second cut's pair drew 196 uA at mid-integration at slow against 916 uA at
+typical. Three causes added up: the replica was fed from a PMOS whose current
+fell with the supply and at -40 C, so the reference sat low at slow; the 30 um
+tail switch put the pair's source at the same level at every corner, so the
+gates' common-mode drift took a larger share of a smaller overdrive; and the
+pair's current fell with its drain through drain-induced barrier lowering at
+0.13 um. The replica is now fed through a PMOS mirror from an NMOS reference at
+full gate drive, whose current holds within about 15% at the three corners. The
+tail switch is 10 um, whose common-mode drop evens the pair current over the
+corners. An 80 fF capacitor from the tail to each gate lifts the gates by about
+0.07 VDD as the tail rises. With these the pair current at mid-integration is
+0.76 (slow) and 1.05 (fast) times its typical value, against 0.21 and 1.58
+before (integrator block bench, 2 warm-up conversions).
+
+Attempts on the way, each on the integrator block bench at typical, slow and
+fast:
+
+1. A 4 x 20 um pair with 20 fF neutralization and a 10 um replica on a PMOS
+   source: 1.85 mA at typical, gain 9.7 V/V, C1 ending at 0.15 V.
+2. A replica fed from an rppd: pair current 0.25 of typical at slow.
+3. A 250 uA replica: the reference was right, but the pair current was 0.43
+   and 1.47 of typical at slow and fast.
+4. A larger gate boost, or a 0.4 um pair: 0.56 to 0.69 of typical at slow.
+5. A 320 um replica: reference 15 to 24 mV low, and no better spread.
+
+Reference within one pulse
+--------------------------
+
+The joined top plates and the reference carry about 2.5 pF. Settling them to
+within 5 mV of the replica's own level in a 0.7 ns pulse needs about 300 uA in
+the replica's last approach, about 0.25 pJ a conversion, against the 0.05 pJ
+of the energy budget. The replica runs at about 140 uA, and the reference
+error after the first pulse from the operating point is 12 to 117 mV (slow and
+fast), and -7 to -19 mV in steady state, where the gates creep back after
+each integration and the joined plates arrive about 30 mV low (integrator
+block bench). A feedback pull-up and pull-down on vtop, set by a sense node,
+ended 30 mV low because its pull-down fired first. A 0.3 um by 10 um PMOS
+parks vtop near VDD through a clock stop, so the replica always settles the
+plates from above, where it is fastest.
+
+Gain trim switches and memory
+-----------------------------
+
+With the output reset ended by the tail, the enabled trim unit's 1 um
+transmission gate followed the reset too slowly at slow and left 0.53 mV of
+memory (integrator block bench). The trim switches are now 4 um, which gives
+0.02 mV at slow in the same bench; their junctions cost about 5% of gain.
+
+Gain centre
+-----------
+
+With the stand-in stop the integrator block bench gave 12.8 V/V at typical,
+11.1 at fast and 11.3 at ss, 1.08 V, 105 C, with C1 at fourteen units and no
+C2. Each change below was run at typical, fast, slow and ss 105 C:
+
+1. Sixteen C1 units and an 8 um output short: 13.3, 11.5, 15.8 and 11.5 V/V.
+2. Fifteen beta1 step units instead of eleven (more overdrive): 12.9, 11.2,
+   15.5 and 11.6 V/V, with the pair current 13% higher. The spread with
+   temperature stays, because the gates drift down by about 0.24 V through
+   the integration and the pair ends it near weak inversion, where gm/ID
+   follows 1/T.
+3. Twenty C1 units with a 20 fF C2 unit restored at each output: 13.7, 11.9,
+   16.1 and 10.4 V/V; at ss 105 C the conversion ran past the stand-in's
+   window.
+4. The pair at 28 um by 0.18 um (20 um2 a side) with the replica at the same
+   length: 13.9, 12.3, 16.4 and 12.0 V/V. Kept.

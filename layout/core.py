@@ -44,8 +44,8 @@ CHANNEL_MARGIN = 1.0
 FLOORPLANS = {
     "integrator": {
         "rows": [
-            ["ptap", "dummy:5:0.25", "xreplica/2", "xmp1", "xmn1", "xmn2", "xmp2", "ptap", "xmn3", "xmp3", "xmp4",
-             "xmn4", "xreplica/2", "dummy:5:0.25", "ptap"],
+            ["ptap", "dummy:5.6:0.18", "xreplica/2", "xmp1", "xmn1", "xmn2", "xmp2", "ptap", "xmn3", "xmp3", "xmp4",
+             "xmn4", "xreplica/2", "dummy:5.6:0.18", "ptap"],
             ["ptap", "xcp", "xtail", "xcn", "ptap", "xlinereplica", "xlineswitch", "xreplicaswitch", "xstepn",
              "xreplicareference", "ptap"],
             ["ntap", "xrc1p", "xrop", "xroshort", "ntap", "xron", "xrc1n", "xstepp", "xreplicadiode",

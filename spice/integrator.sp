@@ -3,15 +3,15 @@
 .subckt integrator gate_p gate_n outp outn vtop cascode tail output_reset_b bias vdd vss
 
 * input pair, four matched instances a side
-* 25u/0.25u: 25 um2 a side for offset, and about 0.5 mA a side at mid-integration (typical)
-xmp1 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmp2 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmp3 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmp4 c1p gate_p source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmn1 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmn2 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmn3 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
-xmn4 c1n gate_n source vss sg13_lv_nmos w=25u l=0.25u ng=5
+* 28u/0.18u: 20 um2 a side for offset, and about 0.6 mA a side at mid-integration (typical)
+xmp1 c1p gate_p source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmp2 c1p gate_p source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmp3 c1p gate_p source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmp4 c1p gate_p source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmn1 c1n gate_n source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmn2 c1n gate_n source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmn3 c1n gate_n source vss sg13_lv_nmos w=28u l=0.18u ng=5
+xmn4 c1n gate_n source vss sg13_lv_nmos w=28u l=0.18u ng=5
 
 * neutralization, C1 of each side onto the opposite gate
 * 5.6u square, 48 fF: about the pair's own Cgd (0.6 fF/um), so the differential Miller loss cancels
@@ -98,7 +98,7 @@ xstepn step bias vss vss sg13_lv_nmos w=2u l=0.13u
 
 * reference replica at the pair length, on only in the bias pulse
 * 160u: about 0.9 uA/um at typical, where its level moves little with its current
-xreplica vtop vtop replica_source vss sg13_lv_nmos w=160u l=0.25u ng=32
+xreplica vtop vtop replica_source vss sg13_lv_nmos w=160u l=0.18u ng=32
 * 20u: the first discharge from above draws several mA
 xreplicaswitch replica_source bias vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 

@@ -9,6 +9,4 @@ xtrim outp outn trim0 trim1 trim2 vdd vss gain_trim
 * estimated wire loads between the undrawn blocks; the nets of the drawn integrator and cm_detect
 * carry their extracted wiring instead
 xwsample sample vss cparasitic c=10f
-xwsampleb sample_b vss cparasitic c=8f
 xwearly sample_early vss cparasitic c=8f
-xwamplifyb amplify_b vss cparasitic c=8f

@@ -37,8 +37,7 @@ xrestorekick restore_line hold_kick cap_cmim w=4u l=4u
 xrestorerestore restore_line top_line vtop vss sg13_lv_nmos w=0.3u l=0.13u
 
 * The kick resistors delay the top line by about 30 ps at typical and so move the opening later
-* by about the tracking lag of the loop (60 ohm into 0.75 pF). The input line gets the same delay,
-* so that the input switches still open after the top plates.
+* by about the tracking lag of the loop (60 ohm into 0.75 pF).
 * 2u by 7.8u rppd, about 1 kohm
 xtopdelay sample_early top_kick vss rppd w=2u l=7.8u
 
@@ -48,8 +47,11 @@ xinp bottom_p input_line inp vss sg13_lv_nmos w=24u l=0.13u ng=4
 xinn bottom_n input_line inn vss sg13_lv_nmos w=24u l=0.13u ng=4
 * 24u square, 0.86 pF: eleven times the line
 xinputkick input_line input_kick cap_cmim w=24u l=24u
-* 2u by 3.2u rppd, about 450 ohm
-xinputdelay sample input_kick vss rppd w=2u l=3.2u
+* The phase generator lowers sample at least 40 ps after sample_early, so the input line needs only
+* a short delay to open after the top plates. A longer one keeps the input switches on into the
+* hold switches' turn-on at fast.
+* 2u by 0.7u rppd, about 100 ohm
+xinputdelay sample input_kick vss rppd w=2u l=0.7u
 * 0.8u: returns the line to vcm within the amplify phase
 xinputrestore input_line hold_line vcm vss sg13_lv_nmos w=0.8u l=0.13u
 

@@ -3,7 +3,7 @@ Sampler block bench
 
 * vtop_level at or below zero takes the corner's level from the supply and temperature
 .param vtop_level=0 vtop_step=0.1 step_lead=1.2n
-.param separation=20p gap=30p edge=40p period=4n first=2n
+.param separation=40p gap=20p edge=40p period=4n first=2n
 .param amplitude=33m frequency=31.25meg dc_level=16.5m
 .param stop_high_from=87.9n stop_high_to=1087.9n stop_low_from=1097n stop_low_to=2096.5n
 .option method=gear reltol=1e-4
@@ -26,7 +26,8 @@ bstopped stopped 0 V=(time > stop_high_from && time < stop_high_to) ? 1 :
 + ((time > stop_low_from && time < stop_low_to) ? -1 : 0)
 brunning running 0 V=v(stopped) == 0 ? 1 : 0
 
-* phases, 40 ps edges: sample_early falls at the clock edge, sample 20 ps later, amplify 30 ps after that
+* Phases with 40 ps edges: sample_early falls at the clock edge, sample 40 ps later and amplify 20 ps
+* after that, the least spacing that the phase generator gives at any corner
 vpearly pulse_early 0 PULSE({vdd} 0 {first} {edge} {edge} {2n+gap-edge} {period})
 vpsample pulse_sample 0 PULSE({vdd} 0 {first+separation} {edge} {edge} {2n+gap-edge-separation} {period})
 vpamplify pulse_amplify 0 PULSE(0 {vdd} {first+separation+gap} {edge} {edge} {2n-separation-gap-edge} {period})
