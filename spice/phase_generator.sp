@@ -21,13 +21,13 @@ xna y a mid vss sg13_lv_nmos w={wna} l=0.13u
 xnb mid b vss vss sg13_lv_nmos w={wnb} l=0.13u
 .ends phase_nand2
 
-* Bias delay: slow rise through the rppd after the clock falls, fast recovery when it rises.
+* Bias delay: slow rise through the rppd after the input falls, fast recovery when it rises.
 .subckt phase_delay_bias clk late_b vdd vss
 * 1.25u: keeps the switch resistance small against the rppd at ss
 xcharge top clk vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-* 118u: about 61 kohm and 11 fF, a bias pulse of at least 0.5 ns at ff, 1.32 V, -40 C that still
-* ends 0.5 ns before the rising clock at ss, 1.08 V and 60% duty
-xr top slow vss rppd w=0.5u l=118u
+* 85u: about 44 kohm and 8 fF, a bias pulse of about 0.4 ns at ff, 1.32 V, -40 C that still
+* ends 0.4 ns before the rising clock at ss, 1.08 V
+xr top slow vss rppd w=0.5u l=85u
 * 0.35u: three times the feedback PMOS, so the rising clock always clears the node
 xrestore slow clk vss vss sg13_lv_nmos w=0.35u l=0.13u
 
@@ -85,10 +85,14 @@ xkeeplow armed armed_b vss vss sg13_lv_nmos w=0.3u l=0.5u
 * 3u PMOS on clk: ends a reset that the tail never ended, 0.2 ns after the falling clock at ss
 xreset clk armed output_reset_b vdd vss phase_nand2 wna=5u wnb=4u wpa=3u wpb=12u
 
-* bias from the falling clock until the bias delay ends
-xbiasdelay clk bias_late_b vdd vss phase_delay_bias
+* Bias from the top plates joining until the bias delay ends. The replica can only settle the
+* joined plates, so a pulse that began at the falling clock lost half its width.
+* 1u/2u: its own complement of sample_early, so the sample_b chain keeps its timing, and fast enough
+* that the pulse starts within 0.1 ns of the plates joining
+xearlyinvert sample_early early_b vdd vss phase_inverter wn=1u wp=2u
+xbiasdelay early_b bias_late_b vdd vss phase_delay_bias
 xbiasdrive bias_late_b bias_late vdd vss phase_inverter wn=0.3u wp=0.6u
 * 3u PMOS pair: rises into the 45 fF of replica, step and detect gates within 0.21 ns at ss
-xbias bias_late clk bias vdd vss phase_nor2 wna=1u wnb=0.3u wp=3u
+xbias bias_late early_b bias vdd vss phase_nor2 wna=1u wnb=0.3u wp=3u
 
 .ends phase_generator

@@ -265,8 +265,8 @@ foreach segment 0 1 2 3 4
   let window_failures = (early_to_sample_ps lt 20) + (sample_to_amplify_ps lt 10) + (amplify_to_sample_ps lt 20)
   let window_failures = window_failures + (amplify_to_early_ps lt 0) + (reset_start_ps gt clock_to_amplify_ps)
   let window_failures = window_failures + (reset_end_after_tail_ps lt 0) + (reset_end_after_tail_ps gt 150)
-  let window_failures = window_failures + (bias_start_ps gt 250) + (bias_width_ps lt 500) + (bias_width_ps gt 1400)
-  let window_failures = window_failures + (bias_end_margin_ps lt 500)
+  let window_failures = window_failures + (bias_start_ps lt clk_fall_to_early_ps) + (bias_width_ps lt 400)
+  let window_failures = window_failures + (bias_width_ps gt 1400) + (bias_end_margin_ps lt 250)
 
   if $segment = 0
     let window_failures = window_failures + (input_after_top_ps lt 5) + (hold_after_input_ps lt 5)
