@@ -1,128 +1,205 @@
 * Common-mode detect
 
+.subckt detect_inverter a y vdd vss wn=0.5u wp=1u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends detect_inverter
 
-.subckt cm_detect outp outn amplify output_reset_b cascode tail ready vdd vss
+.subckt detect_nand2 a b y vdd vss wn=1u wp=1u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends detect_nand2
 
-* sense node, the sum of both outputs
-* 3.6u square, 20 fF each: large against the first inverter's Miller charge, which slows the
-* sense node near the trip point. The drawn node adds about 27 fF of wiring; 40 fF units made the
-* drawn detect's trip jump with the step (design notes, Drawn core).
-xsensep sense outp cap_cmim w=3.6u l=3.6u
-xsensen sense outn cap_cmim w=3.6u l=3.6u
+.subckt detect_nand3 a b c y vdd vss wn=1u wp=1u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xna y a mid1 vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u
+xnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends detect_nand3
 
-* sense node held at VDD except from the end of the output reset until the stop
-* The hold is at a rail, so its switches have full drive at every corner, and the first inverter
-* draws no current through a clock stop.
-* 4u in the output reset: the widest that the reset line drives; the rising outputs still lift the
-* node about 0.15 V above VDD in the reset and about 50 mV at its end (gain bench, typical)
-xholdreset sense output_reset_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-* 1u after the stop and while amplify is low
-xholdstop sense run vdd vdd sg13_lv_pmos w=1u l=0.13u
+.subckt detect_nor2 a b y vdd vss wn=0.5u wp=2u
+xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends detect_nor2
 
-* threshold step
-* 7.2u square, about 79 fF from the reset line: steps the sense node down as the hold opens. The
-* drawn sense node carries about 27 fF of wiring, and the 5.6u step of the schematic design left it
-* above the first inverter's trip point in the block bench; in the whole circuit the drawn detect
-* still trips late at typical (design notes, Drawn core).
-xstep sense reset cap_cmim w=7.2u l=7.2u
-* 6u/3u: the reset line steps the capacitor and about 23 fF of wiring within the block bench's
-* 0.2 ns reset; 2u/1u reached only 0.77 V in it
-xresetp reset output_reset_b vdd vdd sg13_lv_pmos w=6u l=0.13u
-xresetn reset output_reset_b vss vss sg13_lv_nmos w=3u l=0.13u
+* Kicked switch line: 0 V while in is low, VDD + kick from about six gate delays after in rises.
+* The line is charged to VDD while kick is still low, then kick lifts it through the MIM. On
+* the way down kick falls two gates after in and the pull-down follows, so the line never goes
+* below ground. The pull-up PMOS conducts back into VDD once the line is more than |Vtp| above
+* it, which limits the kick at fast.
+.subckt detect_kick in out kick vdd vss plate=3.6u
 
-* first inverter
-* 4u/1.5u: skewed high, so it trips early on the falling sense node, with a gate small against the
-* coupling
-xfirstp first sense vdd vdd sg13_lv_pmos w=4u l=0.13u
-xfirstn first sense vss vss sg13_lv_nmos w=1.5u l=0.13u
+* delay to the kick
+xdelay1 in d1 vdd vss detect_inverter wn=0.3u wp=0.5u
+xdelay2 d1 d2 vdd vss detect_inverter wn=0.3u wp=0.5u
+xdelay3 d2 d3 vdd vss detect_inverter wn=0.3u wp=0.5u
+xdelay4 d3 d4 vdd vss detect_inverter wn=0.3u wp=0.5u
+xkickgate in d4 kick_b vdd vss detect_nand2 wn=1u wp=1u
+* 2u/1u: the 20 fF kick plate
+xkickdrive kick_b kick vdd vss detect_inverter wn=1u wp=2u
 
-* second inverter, skewed low, so the first node's rise trips it early
-* 1.5u/2u: NMOS-heavy, so it falls early as the first node rises
-xsecondp second first vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsecondn second first vss vss sg13_lv_nmos w=2u l=0.13u
+* charge to VDD between in rising and the kick
+xchargegate in d3 charge_b vdd vss detect_nand2 wn=1u wp=0.5u
+* 2u: the line within one gate delay
+xcharge out charge_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* regeneration from the second inverter back onto the sense node
-* 1.8u square, 5 fF: once the first inverter moves, the second's fall pulls the sense node on
-* through the trip point, because at ss, 1.08 V, -40 C both halves of the first inverter sit
-* near threshold there and the sense node alone crosses it too slowly. It shortens the trip there
-* only in part: the first inverter still takes about 0.5 ns at slow.
-xregenerate sense second cap_cmim w=1.8u l=1.8u
+* release after the kick has fallen
+xreleasegate in kick release vdd vss detect_nor2 wn=0.5u wp=1u
+* The upper device keeps the lower one's drain under VDD while the line is kicked.
+xreleasecascode out vdd release_mid vss sg13_lv_nmos w=1u l=0.13u
+xrelease release_mid release vss vss sg13_lv_nmos w=1u l=0.13u
 
-* trip driver
-* 4u/2u: drives the two stop pull-downs and the latch
-xtripp trip second vdd vdd sg13_lv_pmos w=4u l=0.13u
-xtripn trip second vss vss sg13_lv_nmos w=2u l=0.13u
+* kick plate, square, set by the instance
+xkick out kick cap_cmim w={plate} l={plate}
+.ends detect_kick
 
-* amplify complement
-* 1.5u/1u: drives the latch clear, the keepers and the idle pull-downs, none of them timed, over
-* about 30 fF of drawn wiring
-xamplifyp amplify_b amplify vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xamplifyn amplify_b amplify vss vss sg13_lv_nmos w=1u l=0.13u
+.subckt cm_detect outp outn amplify output_reset_b bias cascode tail ready vdd vss
 
-* reset-dominant latch: set by the trip, cleared while amplify is low
-* The trip is low at every amplify edge, since the sense node is back at VDD from the stop on.
-* 6u/3u NORs: the drawn stop and stop_b nets carry about 40 and 30 fF of wiring, on which the
-* 2u/1u NORs took 0.5 ns to set the stop (extracted block bench, typical)
-xlatchp1 stop_b_mid trip vdd vdd sg13_lv_pmos w=6u l=0.13u
-xlatchp2 stop_b stop stop_b_mid vdd sg13_lv_pmos w=6u l=0.13u
-xlatchn1 stop_b trip vss vss sg13_lv_nmos w=3u l=0.13u
-xlatchn2 stop_b stop vss vss sg13_lv_nmos w=3u l=0.13u
-xlatchp3 stop_mid amplify_b vdd vdd sg13_lv_pmos w=6u l=0.13u
-xlatchp4 stop stop_b stop_mid vdd sg13_lv_pmos w=6u l=0.13u
-xlatchn3 stop amplify_b vss vss sg13_lv_nmos w=3u l=0.13u
-xlatchn4 stop stop_b vss vss sg13_lv_nmos w=3u l=0.13u
+* Phases
+* 2u/1u: the latch clear and the gates below within one FO4
+xamplifyb amplify amplify_b vdd vss detect_inverter wn=1u wp=2u
+xamplifyd amplify_b amplify_d vdd vss detect_inverter wn=1u wp=2u
+* Armed from the end of the output reset until the stop. Amplify is taken two gates late, so
+* the reset's own fall after amplify cannot arm the detect for a moment.
+xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=1u wp=1u
+* 1u/0.5u: the second stage's bias
+xarmed armed_b armed vdd vss detect_inverter wn=0.5u wp=1u
+xarmedd armed armed_d_b vdd vss detect_inverter wn=0.5u wp=1u
+xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=0.5u wp=1u
+xarmb armed_d arm_b vdd vss detect_inverter wn=0.5u wp=1u
 
-* tail and cascode drive: pulled up from the amplify edge until the latch holds the stop
-* 3u stacked NAND: drives the two 6u pull-up gates within about 20 ps; 4u PMOS: takes them up
-* over the drawn wiring within about 0.1 ns of the stop (1u took 0.3 ns, extracted block bench)
-xrisep1 rise_b amplify vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrisep2 rise_b halted_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrisen1 rise_b amplify rise_mid vss sg13_lv_nmos w=3u l=0.13u
-xrisen2 rise_mid halted_b vss vss sg13_lv_nmos w=3u l=0.13u
-* 3u/1.5u inverters for the latch complement and the sense hold: each drives about 25 fF of
-* drawn wiring
-xhaltedp halted_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u
-xhaltedn halted_b stop vss vss sg13_lv_nmos w=1.5u l=0.13u
-xrunp run rise_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrunn run rise_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+* Threshold step from the end of the output reset until amplify falls. It stays up after the
+* stop, so the far plates are back at VDD before the step leaves the sense node.
+xstepgate amplify_d output_reset_b arm_step_b vdd vss detect_nand2 wn=1u wp=1u
+* 2u/1u: the 10 fF step within one FO4
+xarmstep arm_step_b arm vdd vss detect_inverter wn=1u wp=2u
 
-* tail: pulled down by the trip directly
-* 6u up: 60 fF to VDD/2 within 40 ps of the amplify edge; 8u down: tail half off 50 ps after the
-* trip at typical, 79 ps at slow (gain bench, stop_latency_ps)
-xtailup tail rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
-* 0.3u/0.5u keeper: weak against the trip pull-down, holds the tail through the integration
-xtailkeep1 tail_keep stop vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xtailkeep2 tail amplify_b tail_keep vdd sg13_lv_pmos w=0.3u l=0.5u
-* The pull-ups fight the trip pull-down until the latch turns them off.
-xtailtrip tail trip vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xtailstop tail stop vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 4u idle: a 0.5u device took 0.8 ns to take the tail down when amplify ended before a stop, which
-* left the C1 nodes low into the bias pulse
-xtailidle tail amplify_b vss vss sg13_lv_nmos w=4u l=0.13u
+* Running from amplify to the stop
+xrungate amplify_d stop_b run_b vdd vss detect_nand2 wn=1u wp=1u
+xrun run_b run vdd vss detect_inverter wn=0.5u wp=1u
 
-* cascode drive, same timing as the tail
-* 6u up: the step capacitor settles before the reset ends; 8u down: the same timing as the tail
-xcascodeup cascode rise_b vdd vdd sg13_lv_pmos w=6u l=0.13u
-* 1u/0.5u keeper: holds the plate against the line's droop as the cascodes turn on
-xcascodekeep1 cascode_keep stop vdd vdd sg13_lv_pmos w=1u l=0.5u
-xcascodekeep2 cascode amplify_b cascode_keep vdd sg13_lv_pmos w=1u l=0.5u
-xcascodetrip cascode trip vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xcascodestop cascode stop vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 2u idle: the line is down before the next reset
-xcascodeidle cascode amplify_b vss vss sg13_lv_nmos w=2u l=0.13u
+* Sense node
+* Two 10 fF units from each far plate and one onto the step line, so Cstep/2Cc is 1/4 exactly.
+* The node totals about 58 fF without wiring, so the outputs keep about half of it with 28 fF.
+xcouplep1 sense farp cap_cmim w=2.6u l=2.6u
+xcouplep2 sense farp cap_cmim w=2.6u l=2.6u
+xcouplen1 sense farn cap_cmim w=2.6u l=2.6u
+xcouplen2 sense farn cap_cmim w=2.6u l=2.6u
+xstep sense arm cap_cmim w=2.6u l=2.6u
 
-* ready once tail and cascode are both low and the latch holds the stop
-* skewed NOR trips near 0.1 VDD; 4u/2u driver for about 20 fF of stage-2 input and the drawn
-* wiring. The NOR's and NAND's 0.5u devices took 0.5 ns on the drawn nets (extracted block bench).
-xlowp1 low_mid tail vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlowp2 low cascode low_mid vdd sg13_lv_pmos w=2u l=0.13u
-xlown1 low tail vss vss sg13_lv_nmos w=2u l=0.13u
-xlown2 low cascode vss vss sg13_lv_nmos w=2u l=0.13u
-xreadyp1 ready_b low vdd vdd sg13_lv_pmos w=2u l=0.13u
-xreadyp2 ready_b stop vdd vdd sg13_lv_pmos w=2u l=0.13u
-xreadyn1 ready_b low ready_mid vss sg13_lv_nmos w=2u l=0.13u
-xreadyn2 ready_mid stop vss vss sg13_lv_nmos w=2u l=0.13u
-xreadyp ready ready_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-xreadyn ready ready_b vss vss sg13_lv_nmos w=2u l=0.13u
+* Far plates on the outputs from the amplify edge to the stop, at VDD otherwise. They join the
+* outputs inside the output reset, which takes both to VDD before the threshold step.
+* 2u NMOS on the kicked line for the low part of the range, 2u PMOS for the top: the plates
+* follow the outputs within a few ps down to 0.4 V at ss, 1.08 V, -40 C
+* 2.6u plate, about 10 fF: the line reaches VDD + 0.3 V, and its oxide stays under 1.35 V with
+* the outputs down to 0.3 V at fast
+xfarkick run far_gate far_kick vdd vss detect_kick plate=2.6u
+xpassnp farp far_gate outp vss sg13_lv_nmos w=2u l=0.13u
+xpassnn farn far_gate outn vss sg13_lv_nmos w=2u l=0.13u
+xpasspp farp run_b outp vdd sg13_lv_pmos w=2u l=0.13u
+xpasspn farn run_b outn vdd sg13_lv_pmos w=2u l=0.13u
+* The plates return to VDD only after the kicked line is released, so the outputs are never
+* tied to VDD at the stop.
+xparkgate run far_kick park vdd vss detect_nor2 wn=0.3u wp=0.6u
+xparkdelay1 park park1 vdd vss detect_inverter wn=0.3u wp=0.5u
+xparkdelay2 park1 park2 vdd vss detect_inverter wn=0.3u wp=0.5u
+xparkdelay3 park2 park_b vdd vss detect_inverter wn=0.5u wp=1u
+* 1u: the plates settle at VDD within the first 0.2 ns of the hold at slow
+xparkp farp park_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xparkn farn park_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* Level setting in the bias pulse
+* T-switch from the sense node to the first stage's output on a kicked line. While it is off
+* its middle node sits at VDD, so the sense-side device has its gate 0.4 V or more below its
+* source and leaks nothing measurable at fast.
+* 3.6u plate, about 20 fF: the set switch needs 0.35 V of drive at 0.66 V with its body effect
+* at ss, 1.08 V, -40 C; the line reaches 2.0 V at fast_cold, 1.4 V above the set level
+xsetkick bias set_gate set_kick vdd vss detect_kick plate=3.6u
+xset1 sense set_gate set_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xset2 set_mid set_gate first vss sg13_lv_nmos w=0.6u l=0.13u
+* 0.6u: the least on-resistance at the set level 0.66 V with its body effect at ss, -40 C;
+* 0.3u holds the middle node at VDD
+xsetmid set_mid setting vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* The stage stays biased and the middle node released until four gates after the switch has
+* opened.
+xsetlate1 set_kick set_late1 vdd vss detect_inverter wn=0.3u wp=0.5u
+xsetlate2 set_late1 set_late2 vdd vss detect_inverter wn=0.3u wp=0.5u
+xsetlate3 set_late2 set_late3 vdd vss detect_inverter wn=0.3u wp=0.5u
+xsetlate4 set_late3 set_late vdd vss detect_inverter wn=0.3u wp=0.5u
+xsettinggate bias set_late setting_b vdd vss detect_nor2 wn=0.3u wp=0.6u
+xsetting setting_b setting vdd vss detect_inverter wn=0.3u wp=0.5u
+
+* Stages biased while setting and from the threshold step to the stop
+xenablegate setting armed_d enable_b vdd vss detect_nor2 wn=0.5u wp=1u
+xenable enable_b enable vdd vss detect_inverter wn=1u wp=1u
+
+* First stage: NMOS common source with a footer, PMOS load
+* 4u: a trip level low enough for the set switch at ss, 1.08 V, -40 C, with 6 fF of gate on
+* the sense node
+xfirstn first sense first_foot vss sg13_lv_nmos w=4u l=0.13u
+* 4u: about 10 mV across it at typical
+xfirstfoot first_foot enable vss vss sg13_lv_nmos w=4u l=0.13u
+* 1.2u/0.3u load: about 90 uA at typical, so the output slews from ground to the trip level
+* within about 60 ps of the crossing
+xfirstload first enable_b vdd vdd sg13_lv_pmos w=1.2u l=0.3u
+* holds the first stage low while unbiased, so the second stage draws nothing then
+xfirsthold first enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Second stage, the first at a quarter of its width, so its balance is the first stage's own
+* output level. It runs from the step only, and its output sits at VDD while the level is set.
+xsecondn second first second_foot vss sg13_lv_nmos w=1u l=0.13u
+* 1u: the first stage's footer at the same quarter
+xsecondfoot second_foot armed_d vss vss sg13_lv_nmos w=1u l=0.13u
+xsecondload second arm_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+* 0.3u: holds the output high against leakage only
+xsecondhold second armed_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* Trip driver
+* 6u PMOS: drives the 14 um of stop pull-downs and the latch, trip up about 60 ps after the
+* second stage crosses at typical
+xtrip second trip vdd vss detect_inverter wn=1u wp=6u
+
+* Reset-dominant latch, set by the trip, cleared while amplify is low
+* 2u/1u NORs: the latch holds within two gate delays of the trip, before the trip falls
+xlatchset stop trip stop_b vdd vss detect_nor2 wn=1u wp=2u
+xlatchclear stop_b amplify_b stop vdd vss detect_nor2 wn=1u wp=2u
+
+* One-shot charge of tail and cascode drive at the amplify edge
+xpulsedelay1 amplify_d pulse1 vdd vss detect_inverter wn=0.3u wp=0.5u
+xpulsedelay2 pulse1 pulse2 vdd vss detect_inverter wn=0.3u wp=0.5u
+xpulsedelay3 pulse2 pulse_late_b vdd vss detect_inverter wn=0.3u wp=0.5u
+* 3u NMOS: the 14 um of pull-up gates down within 30 ps of amplify; three gate delays of
+* charge take the tail to VDD at slow
+xpulsegate amplify pulse_late_b pulse_b vdd vss detect_nand2 wn=3u wp=2u
+
+* Tail drive
+* 8u: the tail load to VDD/2 160 ps after amplify at slow
+xtailup tail pulse_b vdd vdd sg13_lv_pmos w=8u l=0.13u
+* 0.3u/0.5u keeper, under a tenth of the trip pull-down
+xtailkeep tail run_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+* 8u: tail half down within about 25 ps of the trip at typical
+xtailtrip tail trip vss vss sg13_lv_nmos w=8u l=0.13u
+* 1u: holds the tail low from the stop, and takes it down when amplify ends without one
+xtailhold tail run_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* Cascode drive, as the tail
+* 6u up and down: the line's step capacitance is under the tail's load
+xcascodeup cascode pulse_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+xcascodekeep cascode run_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xcascodetrip cascode trip vss vss sg13_lv_nmos w=6u l=0.13u
+xcascodehold cascode run_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* Ready once tail and cascode drive are low and the latch holds the stop
+* 2u NOR and NAND: ready within one FO4 of both drives low; 4u/2u driver for stage 2's input
+* and its wiring
+xlow tail cascode low vdd vss detect_nor2 wn=2u wp=2u
+xreadygate low stop ready_b vdd vss detect_nand2 wn=2u wp=2u
+xready ready_b ready vdd vss detect_inverter wn=2u wp=4u
 
 .ends cm_detect

@@ -5,208 +5,275 @@ cm_detect block bench
 vdetect vdd 0 {vdd}
 vcore core 0 {vdd}
 
-* Amplify and output reset, 40 ps edges
-* Eight conversions every 4 ns from 2 ns, a ninth at 34 ns with the clock then stopped high
-* for 1 us and low for 1 us, and two more conversions from 2034 ns.
+* Clock edges at 2, 6, 10, 14, 18, 22 and 26 ns, the clock then stopped high until 326 ns,
+* edges at 328 and 332 ns, the clock stopped low from 334 ns, edges at 634 and 638 ns.
+* Amplify follows each rising edge by 0.18 ns and each falling edge by 0.05 ns, 40 ps edges.
 vamplify amplify 0 PWL(0 0
-+ 2n 0 2.04n {vdd} 4n {vdd} 4.04n 0
-+ 6n 0 6.04n {vdd} 8n {vdd} 8.04n 0
-+ 10n 0 10.04n {vdd} 12n {vdd} 12.04n 0
-+ 14n 0 14.04n {vdd} 16n {vdd} 16.04n 0
-+ 18n 0 18.04n {vdd} 20n {vdd} 20.04n 0
-+ 22n 0 22.04n {vdd} 24n {vdd} 24.04n 0
-+ 26n 0 26.04n {vdd} 28n {vdd} 28.04n 0
-+ 30n 0 30.04n {vdd} 32n {vdd} 32.04n 0
-+ 34n 0 34.04n {vdd} 1034n {vdd} 1034.04n 0
-+ 2034n 0 2034.04n {vdd} 2036n {vdd} 2036.04n 0
-+ 2038n 0 2038.04n {vdd} 2040n {vdd} 2040.04n 0)
-voutput_reset output_reset_b 0 PWL(0 {vdd}
-+ 2.03n {vdd} 2.07n 0 2.23n 0 2.27n {vdd}
-+ 6.03n {vdd} 6.07n 0 6.23n 0 6.27n {vdd}
-+ 10.03n {vdd} 10.07n 0 10.23n 0 10.27n {vdd}
-+ 14.03n {vdd} 14.07n 0 14.23n 0 14.27n {vdd}
-+ 18.03n {vdd} 18.07n 0 18.23n 0 18.27n {vdd}
-+ 22.03n {vdd} 22.07n 0 22.23n 0 22.27n {vdd}
-+ 26.03n {vdd} 26.07n 0 26.23n 0 26.27n {vdd}
-+ 30.03n {vdd} 30.07n 0 30.23n 0 30.27n {vdd}
-+ 34.03n {vdd} 34.07n 0 34.23n 0 34.27n {vdd}
-+ 2034.03n {vdd} 2034.07n 0 2034.23n 0 2034.27n {vdd}
-+ 2038.03n {vdd} 2038.07n 0 2038.23n 0 2038.27n {vdd})
++ 2.18n 0 2.22n {vdd} 4.05n {vdd} 4.09n 0
++ 6.18n 0 6.22n {vdd} 8.05n {vdd} 8.09n 0
++ 10.18n 0 10.22n {vdd} 12.05n {vdd} 12.09n 0
++ 14.18n 0 14.22n {vdd} 16.05n {vdd} 16.09n 0
++ 18.18n 0 18.22n {vdd} 20.05n {vdd} 20.09n 0
++ 22.18n 0 22.22n {vdd} 24.05n {vdd} 24.09n 0
++ 26.18n 0 26.22n {vdd} 326.05n {vdd} 326.09n 0
++ 328.18n 0 328.22n {vdd} 330.05n {vdd} 330.09n 0
++ 332.18n 0 332.22n {vdd} 334.05n {vdd} 334.09n 0
++ 634.18n 0 634.22n {vdd} 636.05n {vdd} 636.09n 0
++ 638.18n 0 638.22n {vdd} 640.05n {vdd} 640.09n 0)
 
-* Differential share d: 0 in conversions 1 to 4, +0.35 in 5 and 6, -0.35 in 7 and 8, then 0
-vshare share 0 PWL(0 0 16.5n 0 16.6n 0.35 24.5n 0.35 24.6n -0.35 32.5n -0.35 32.6n 0)
+* Bias pulse from 0.1 ns to 0.8 ns after each falling clock edge, 30 ps edges
+vbias bias 0 PWL(0 0
++ 0.1n 0 0.13n {vdd} 0.8n {vdd} 0.83n 0
++ 4.1n 0 4.13n {vdd} 4.8n {vdd} 4.83n 0
++ 8.1n 0 8.13n {vdd} 8.8n {vdd} 8.83n 0
++ 12.1n 0 12.13n {vdd} 12.8n {vdd} 12.83n 0
++ 16.1n 0 16.13n {vdd} 16.8n {vdd} 16.83n 0
++ 20.1n 0 20.13n {vdd} 20.8n {vdd} 20.83n 0
++ 24.1n 0 24.13n {vdd} 24.8n {vdd} 24.83n 0
++ 326.1n 0 326.13n {vdd} 326.8n {vdd} 326.83n 0
++ 330.1n 0 330.13n {vdd} 330.8n {vdd} 330.83n 0
++ 334.1n 0 334.13n {vdd} 334.8n {vdd} 334.83n 0
++ 636.1n 0 636.13n {vdd} 636.8n {vdd} 636.83n 0)
 
-xdut outp outn amplify output_reset_b cascode tail ready vdd 0 cm_detect
+* Differential share: +d in the conversion from 10 ns, -d in the one from 14 ns, where
+* d = 0.26 V / (VDD/4) puts the outputs 0.26 V either side of their common mode at the design trip
+.param share = {0.26/(0.25*vdd)}
+vshare share 0 PWL(0 0 10.1n 0 10.15n {share} 13.9n {share} 13.95n {-share} 17.9n {-share} 17.95n 0)
 
-* Tail load: the integrator's tail NMOS, two C1 reset PMOS gates and wiring
+* Core stand-in off in the conversion from 18 ns: the outputs stay at VDD there for the drift
+vcoreon core_on 0 PWL(0 1 18.1n 1 18.15n 0 21.9n 0 21.95n 1)
+
+xdut outp outn amplify output_reset_b bias cascode tail ready vdd 0 cm_detect
+
+* Tail load: the integrator's tail NMOS, the two C1 reset PMOS gates and wiring
 vtailload tail tail_load 0
-xtailn 0 tail_load 0 0 sg13_lv_nmos w=20u l=0.13u
+xtailn 0 tail_load 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 xc1resetp core tail_load core core sg13_lv_pmos w=3u l=0.13u
 xc1resetn core tail_load core core sg13_lv_pmos w=3u l=0.13u
-xtailwire tail_load 0 cparasitic c=8f
+xtailwire tail_load 0 cparasitic c=40f
 
-* Cascode line: 100 fF step capacitor on 250 fF, with a long leak so the line has a DC level
+* Cascode line: 100 fF stepped onto 100 fF fixed, with a long leak so the line has a DC level
 vcascodeload cascode cascode_load 0
+xcascodewire cascode_load 0 cparasitic c=35f
 xcstep line cascode_load cap_cmim w=8.15u l=8.15u
-xcline line 0 cap_cmim w=12.9u l=12.9u
+xcline line 0 cap_cmim w=8.15u l=8.15u
 rline line 0 100meg
 
 * Outputs: reset PMOS and 183 fF each, about 200 fF with the detect's input and the drains
-xresetp outp output_reset_b core core sg13_lv_pmos w=8u l=0.13u
-xresetn outn output_reset_b core core sg13_lv_pmos w=8u l=0.13u
+xresetp outp output_reset_b core core sg13_lv_pmos w=12u l=0.13u ng=2
+xresetn outn output_reset_b core core sg13_lv_pmos w=12u l=0.13u ng=2
 xcop outp 0 cap_cmim w=11u l=11u
 xcon outn 0 cap_cmim w=11u l=11u
 
-* Integrating current, from 0.3 ns after the tail rises until it falls
-* I0 by corner from the supply and temperature: 0.75 mA typical, 0.81 mA slow, 0.66 mA fast,
-* 0.49 mA slow_hot, 1.14 mA fast_cold.
-* The elapsed node counts 1 V per 0.3 ns while the tail is high and clears once it falls.
+* Integration current a side by corner: 0.44 mA at 1.08 V, 0.6 mA at 1.2 V, 0.75 mA at 1.32 V
+* and 0.9 mA at 1.32 V, -40 C
+.param current = {(vdd < 1.1) ? 0.44e-3 : ((vdd > 1.3) ? ((temper < 0) ? 0.9e-3 : 0.75e-3) : 0.6e-3)}
+* C1 interval: 280 fF falling 0.75 VDD at that current, in ns
+.param interval = {280e-15*0.75*vdd/current*1e9}
+
+* Time since the tail passed VDD/2, 1 V per ns, held after the stop and cleared while amplify is
+* low, so the output reset comes once in each conversion
 celapsed elapsed 0 1p
-belapsed 0 elapsed i=3.333e-3*0.5*(1+tanh((v(tail)/{vdd}-0.5)/0.05))*max(1-v(elapsed)/1.5, 0)
-+ -1e-2*v(elapsed)*0.5*(1-tanh((v(tail)/{vdd}-0.5)/0.05))
-bintegratep outp 0 i=(({vdd}<1.1) ? ((temper<0) ? 0.81e-3 : 0.49e-3) : (({vdd}>1.3) ? ((temper<0) ? 1.14e-3 : 0.66e-3) : 0.75e-3))
-+ *(1+v(share))*0.25*(1+tanh((v(tail)/{vdd}-0.45)/0.05))*(1+tanh((v(elapsed)-1)/0.03))
-+ *min(max(v(outp)/0.1, 0), 1)
-bintegraten outn 0 i=(({vdd}<1.1) ? ((temper<0) ? 0.81e-3 : 0.49e-3) : (({vdd}>1.3) ? ((temper<0) ? 1.14e-3 : 0.66e-3) : 0.75e-3))
-+ *(1-v(share))*0.25*(1+tanh((v(tail)/{vdd}-0.45)/0.05))*(1+tanh((v(elapsed)-1)/0.03))
-+ *min(max(v(outn)/0.1, 0), 1)
+belapsed 0 elapsed i=1e-3*0.5*(1+tanh((v(tail)/{vdd}-0.5)/0.03))*max(1-v(elapsed)/5, 0)
++ -1e-2*v(elapsed)*0.5*(1-tanh((v(amplify)/{vdd}-0.5)/0.03))
 
+* Output reset: falls with amplify and ends 0.1 ns after the tail passes VDD/2
+boutputreset output_reset_b 0 v={vdd}*(1-v(amplify)/{vdd}*0.5*(1-tanh((v(elapsed)-0.1)/0.008)))
 
-* Output common mode and the charge into the tail and cascode loads
+* Integration from the end of the C1 interval while tail and cascode drive are up. The
+* cascodes are taken as cut once their drive has fallen by a quarter of VDD, which steps the
+* line down by about 0.15 V.
+.func gate() {v(core_on)*0.5*(1+tanh((v(tail)/vdd-0.5)/0.04))*0.5*(1+tanh((v(cascode)/vdd-0.75)/0.03))
++ *0.5*(1+tanh((v(elapsed)-interval)/0.008))}
+bintegratep outp 0 i={current}*(1+v(share))*gate()*min(max(v(outp)/0.1, 0), 1)
+bintegraten outn 0 i={current}*(1-v(share))*gate()*min(max(v(outn)/0.1, 0), 1)
+
+* Output common mode
 bcommon common 0 v=(v(outp)+v(outn))/2
-btailcharge tail_charge 0 v=max(i(vtailload), 0)
-bcascodecharge cascode_charge 0 v=max(i(vcascodeload), 0)
 
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save amplify output_reset_b outp outn common tail cascode ready xdut.sense xdut.trip xdut.stop
-+ tail_charge cascode_charge vdetect#branch
-tran 1p 2042n 0 50p
+save amplify output_reset_b bias outp outn common tail cascode ready xdut.sense xdut.first
++ xdut.second xdut.trip xdut.stop xdut.arm xdut.far_gate xdut.set_gate xdut.farp vdetect#branch
+tran 1p 642n 0 20p
 
 meas tran supply_v max v(output_reset_b) from=1n to=2n > /dev/null
 let half = supply_v/2
+let missing = -1e99
+let failures = 0
 
-* Check each conversion: no fire before the output reset ends, and a full stop after it
-compose starts values 2n 6n 10n 14n 18n 22n 26n 30n 34n 2034n 2038n
-let count = length(starts)
+* Conversions with the core stand-in running
+compose edges values 2n 6n 10n 14n 22n 26n 328n 332n 634n 638n
+compose bias_ends values 0.8n 4.8n 8.8n 12.8n 20.8n 24.8n 326.8n 330.8n 334.8n 636.8n
+let count = length(edges)
 let fired = 0
-let early = 0
 let k = 0
 while k < count
-  let start = starts[k]
-  let armed = start + 0.25n
-  let window_end = start + 1.95n
-  let late_rise = start + 0.3n
-  meas tran fire_early max v(xdut.stop) from=$&start to=$&armed > /dev/null
-  meas tran tail_high max v(tail) from=$&start to=$&late_rise > /dev/null
-  meas tran tail_low min v(tail) from=$&armed to=$&window_end > /dev/null
-  meas tran latch_high max v(xdut.stop) from=$&armed to=$&window_end > /dev/null
-  if fire_early > half
-    let early = 1
+  let edge = edges[k]
+  let level_time = bias_ends[k] - 10p
+  let window_end = edge + 1.95n
+  foreach name t_amplify t_tail_rise t_arm level t_cross common_cross t_tail_fall t_cascode_fall t_ready common_ready early tail_high tail_low stop_high ready_high
+    let $name = missing
   end
-  if tail_high > 0.9*supply_v
-    if tail_low < 0.2*supply_v
-      if latch_high > half
-        let fired = fired + 1
+
+  * A conversion whose figures are printed must measure completely. Any other counts as not
+  * fired when its trip cannot be measured.
+  let printed = 0
+  if k = 2
+    let printed = 1
+  end
+  if k = 3
+    let printed = 1
+  end
+  if k = 5
+    let printed = 1
+  end
+
+  * Edges, the trip level and the stop
+  meas tran t_amplify when v(amplify)=half rise=1 td=$&edge > /dev/null
+  meas tran t_tail_rise when v(tail)=half rise=1 td=$&edge > /dev/null
+  meas tran t_arm when v(xdut.arm)=half rise=1 td=$&edge > /dev/null
+  meas tran level find v(xdut.first) at=$&level_time > /dev/null
+  let armed = t_arm + 20p
+  * A warm-up conversion whose sense node does not cross the level after the step is counted
+  * as not fired.
+  let sense_armed = missing
+  let sense_low = missing
+  meas tran sense_armed find v(xdut.sense) at=$&armed > /dev/null
+  meas tran sense_low min v(xdut.sense) from=$&armed to=$&window_end > /dev/null
+  let crossing = 0
+  if sense_armed > level
+    if sense_low < level
+      let crossing = 1
+    end
+  end
+  if crossing + printed > 0
+    meas tran t_cross when v(xdut.sense)=$&level fall=1 td=$&armed > /dev/null
+    meas tran common_cross find v(common) at=$&t_cross > /dev/null
+  end
+  meas tran t_tail_fall when v(tail)=half fall=1 td=$&t_cross > /dev/null
+  meas tran t_cascode_fall when v(cascode)=half fall=1 td=$&t_cross > /dev/null
+  meas tran t_ready when v(ready)=half rise=1 td=$&t_cross > /dev/null
+  meas tran common_ready find v(common) at=$&t_ready > /dev/null
+
+  * Fired: tail high after the edge, no stop before the step, tail low, latch and ready high
+  meas tran early max v(xdut.stop) from=$&edge to=$&t_arm > /dev/null
+  meas tran tail_high max v(tail) from=$&edge to=$&t_arm > /dev/null
+  meas tran tail_low find v(tail) at=$&window_end > /dev/null
+  meas tran stop_high find v(xdut.stop) at=$&window_end > /dev/null
+  meas tran ready_high find v(ready) at=$&window_end > /dev/null
+  let measured = 1
+  foreach name t_amplify t_tail_rise t_arm level t_cross common_cross t_tail_fall t_cascode_fall t_ready common_ready early tail_high tail_low stop_high ready_high
+    if $name = missing
+      echo "measurement $name failed in the conversion from $&edge s"
+      let measured = 0
+      if printed = 1
+        let failures = failures + 1
+      end
+    end
+  end
+  if measured = 0
+    let early = supply_v
+  end
+  if early < half
+    if tail_high > 0.9*supply_v
+      if tail_low < 0.1*supply_v
+        if stop_high > half
+          if ready_high > half
+            let fired = fired + 1
+          end
+        end
       end
     end
   end
 
-  * Edges, threshold and stop in this conversion
-  meas tran t_amplify when v(amplify)=$&half rise=1 td=$&start > /dev/null
-  meas tran t_tail_rise when v(tail)=$&half rise=1 td=$&start > /dev/null
-  meas tran t_cascode_rise when v(cascode)=$&half rise=1 td=$&start > /dev/null
-  meas tran t_trip when v(xdut.trip)=$&half rise=1 td=$&armed > /dev/null
-  meas tran common_trip find v(common) at=$&t_trip > /dev/null
-  meas tran t_tail_fall when v(tail)=$&half fall=1 td=$&armed > /dev/null
-  let level = 0.2*supply_v
-  meas tran t_tail_20 when v(tail)=$&level fall=1 td=$&armed > /dev/null
-  meas tran common_stop find v(common) at=$&t_tail_20 > /dev/null
-  meas tran t_cascode_fall when v(cascode)=$&half fall=1 td=$&armed > /dev/null
-  let level = 0.1*supply_v
-  meas tran t_tail_10 when v(tail)=$&level fall=1 td=$&armed > /dev/null
-  meas tran t_cascode_10 when v(cascode)=$&level fall=1 td=$&armed > /dev/null
-  meas tran t_ready when v(ready)=$&half rise=1 td=$&armed > /dev/null
-  let dv2 = supply_v - common_trip
-  let latency = (t_tail_fall - t_trip)*1e12
-  let drop = supply_v - common_stop
-  let both_low = t_tail_10
-  if t_cascode_10 > t_tail_10
-    let both_low = t_cascode_10
+  let dv2 = supply_v - common_cross
+  let drop = supply_v - common_ready
+  let stop_last = t_tail_fall
+  if t_cascode_fall > t_tail_fall
+    let stop_last = t_cascode_fall
   end
-  let number = k + 1
-  echo "conversion $&number dv2 $&dv2 V latency $&latency ps final drop $&drop V"
-  if k = 0
-    let dv2_first = dv2
-  end
-  if k = 3
+  let delay = (stop_last - t_cross)*1e12
+  echo "conversion from $&edge s: level $&level V, dv2 $&dv2 V, final drop $&drop V, trip delay $&delay ps"
+  if k = 5
     let dv2_zero = dv2
     let drop_zero = drop
+    let delay_zero = delay
     let amplify_tail = (t_tail_rise - t_amplify)*1e12
-    let amplify_cascode = (t_cascode_rise - t_amplify)*1e12
-    let latency_zero = latency
-    let tail_cascode = (t_cascode_fall - t_tail_fall)*1e12
-    let stop_term = common_trip - common_stop
-    let ready_after = (t_ready - both_low)*1e12
   end
-  if k = 5
-    let dv2_positive = dv2
+  if k = 2
     let drop_positive = drop
   end
-  if k = 7
-    let dv2_negative = dv2
+  if k = 3
     let drop_negative = drop
-  end
-  if k = 9
-    let dv2_after_stop = dv2
   end
   let k = k + 1
 end
 
-* Energy over the fourth conversion, and supply current in the two clock stops
-meas tran supply_charge integ vdetect#branch from=13.9n to=17.9n > /dev/null
-meas tran tail_charge_in integ v(tail_charge) from=13.9n to=17.9n > /dev/null
-meas tran cascode_charge_in integ v(cascode_charge) from=13.9n to=17.9n > /dev/null
-meas tran current_high avg vdetect#branch from=534n to=1034n > /dev/null
-meas tran current_low avg vdetect#branch from=1534n to=2034n > /dev/null
+* Sense node drift in the conversion without the core stand-in
+foreach name t_arm sense_start sense_end
+  let $name = missing
+end
+meas tran t_arm when v(xdut.arm)=half rise=1 td=18n > /dev/null
+let drift_start = t_arm + 50p
+let drift_end = t_arm + 1.05n
+meas tran sense_start find v(xdut.sense) at=$&drift_start > /dev/null
+meas tran sense_end find v(xdut.sense) at=$&drift_end > /dev/null
+foreach name t_arm sense_start sense_end
+  if $name = missing
+    echo "measurement $name failed in the drift conversion"
+    let failures = failures + 1
+  end
+end
+let drift = abs(sense_end - sense_start)*1e3
+
+* Energy over the conversion from 26 ns with the bias pulse before it, and the two clock stops
+foreach name supply_charge current_high current_low
+  let $name = missing
+end
+meas tran supply_charge integ vdetect#branch from=24.05n to=28.05n > /dev/null
+meas tran current_high avg vdetect#branch from=126n to=326n > /dev/null
+meas tran current_low avg vdetect#branch from=434n to=634n > /dev/null
+foreach name supply_charge current_high current_low
+  if $name = missing
+    echo "measurement $name failed"
+    let failures = failures + 1
+  end
+end
 let energy = -supply_charge*supply_v*1e15
-let load_energy = (tail_charge_in + cascode_charge_in)*supply_v*1e15
-let own_energy = energy - load_energy
 let idle_high = abs(current_high)*1e9
 let idle_low = abs(current_low)*1e9
-let shift_positive = abs(dv2_positive - dv2_zero)*1e3
-let shift_negative = abs(dv2_negative - dv2_zero)*1e3
-let diff_shift = shift_positive
-if shift_negative > shift_positive
-  let diff_shift = shift_negative
-end
-let drop_shift = abs(drop_positive - drop_zero)*1e3
-if abs(drop_negative - drop_zero)*1e3 > drop_shift
-  let drop_shift = abs(drop_negative - drop_zero)*1e3
+
+* The larger departure of the two differential conversions from the zero one
+let drop_diff = drop_positive
+if abs(drop_negative - drop_zero) > abs(drop_positive - drop_zero)
+  let drop_diff = drop_negative
 end
 
+if failures > 0
+  echo "error: $&failures measurements failed"
+  quit 1
+end
+
+* Threshold from the cell's own step and coupling capacitors
+let step_c = @c.xdut.xstep.c1[capacitance]
+let couple_p = @c.xdut.xcouplep1.c1[capacitance] + @c.xdut.xcouplep2.c1[capacitance]
+let couple_n = @c.xdut.xcouplen1.c1[capacitance] + @c.xdut.xcouplen2.c1[capacitance]
+let couple_c = couple_p + couple_n
+let design = step_c*supply_v/couple_c
+
 echo
+echo "delta_v2_v = $&dv2_zero"
+echo "delta_v2_design_v = $&design"
+echo "final_drop_v = $&drop_zero"
+echo "final_drop_diff_v = $&drop_diff"
+echo "trip_delay_ps = $&delay_zero"
+echo "sense_drift_mv = $&drift"
 echo "amplify_to_tail_ps = $&amplify_tail"
-echo "amplify_to_cascode_ps = $&amplify_cascode"
-echo "dv2_cm_v = $&dv2_zero"
-let dv2_ratio = dv2_zero/supply_v
-echo "dv2_ratio = $&dv2_ratio"
-echo "dv2_first_v = $&dv2_first"
-echo "dv2_after_stop_v = $&dv2_after_stop"
-echo "dv2_diff_shift_mv = $&diff_shift"
-echo "final_drop_diff_shift_mv = $&drop_shift"
-echo "stop_latency_ps = $&latency_zero"
-echo "tail_to_cascode_ps = $&tail_cascode"
-echo "stop_term_v = $&stop_term"
-echo "final_cm_drop_v = $&drop_zero"
-echo "ready_after_tail_ps = $&ready_after"
-echo "early_fire = $&early"
 echo "fired_count = $&fired"
 echo "conversions_run = $&count"
 echo "energy_fj = $&energy"
-echo "load_energy_fj = $&load_energy"
-echo "own_energy_fj = $&own_energy"
 echo "idle_high_na = $&idle_high"
 echo "idle_low_na = $&idle_low"
 .endc
