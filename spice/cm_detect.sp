@@ -151,12 +151,12 @@ xfirstload first enable_b vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 * holds the first stage low while unbiased, so the second stage draws nothing then
 xfirsthold first enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Second stage, the first at a quarter of its width, so its balance is the first stage's own
-* output level. It runs from the step only, and its output sits at VDD while the level is set.
-xsecondn second first second_foot vss sg13_lv_nmos w=1u l=0.13u
-* 1u: the first stage's footer at the same quarter
-xsecondfoot second_foot armed_d vss vss sg13_lv_nmos w=1u l=0.13u
-xsecondload second arm_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+* Second stage, a copy of the first at the same width and density, so its balance is the first
+* stage's own output level. It runs from the step only, and its output sits at VDD while the
+* level is set. At a quarter of the width it took 90 ps to move at typical.
+xsecondn second first second_foot vss sg13_lv_nmos w=4u l=0.13u
+xsecondfoot second_foot armed_d vss vss sg13_lv_nmos w=4u l=0.13u
+xsecondload second arm_b vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 * 0.3u: holds the output high against leakage only
 xsecondhold second armed_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -181,19 +181,22 @@ xpulsegate amplify pulse_late_b pulse_b vdd vss detect_nand2 wn=3u wp=2u
 * Tail drive
 * 8u: the tail load to VDD/2 160 ps after amplify at slow
 xtailup tail pulse_b vdd vdd sg13_lv_pmos w=8u l=0.13u
-* 0.3u/0.5u keeper, under a tenth of the trip pull-down
-xtailkeep tail run_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+* 0.8u keeper, a tenth of the trip pull-down: holds the tail at VDD after the one-shot against the
+* gate boost's and the C1 reset's charge, where 0.3u/0.5u left it 0.15 V low
+xtailkeep tail run_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 * 8u: tail half down within about 25 ps of the trip at typical
 xtailtrip tail trip vss vss sg13_lv_nmos w=8u l=0.13u
-* 1u: holds the tail low from the stop, and takes it down when amplify ends without one
-xtailhold tail run_b vss vss sg13_lv_nmos w=1u l=0.13u
+* 4u: holds the tail low from the stop, and takes it down within 0.1 ns when amplify ends without
+* one. At 1u the tail took 1.2 ns at slow, and its boost capacitors pulled the gates and the
+* reference down through the next bias pulse, so the next conversion did not stop either.
+xtailhold tail run_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Cascode drive, as the tail
 * 6u up and down: the line's step capacitance is under the tail's load
 xcascodeup cascode pulse_b vdd vdd sg13_lv_pmos w=6u l=0.13u
-xcascodekeep cascode run_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xcascodekeep cascode run_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xcascodetrip cascode trip vss vss sg13_lv_nmos w=6u l=0.13u
-xcascodehold cascode run_b vss vss sg13_lv_nmos w=1u l=0.13u
+xcascodehold cascode run_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Ready once tail and cascode drive are low and the latch holds the stop
 * 2u NOR and NAND: ready within one FO4 of both drives low; 4u/2u driver for stage 2's input

@@ -105,10 +105,11 @@ xreplicaswitch replica_source bias vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * replica current
 * The reference is an NMOS at full gate drive, whose current holds within about 15% at typical,
 * slow and fast, where a resistor or a PMOS from VDD gives 0.6 to 1.5 times. 1u/2u sets about
-* 55 uA at typical, and the 10u mirror gives the replica about 140 uA.
+* 55 uA at typical, and the 20u mirror gives the replica about 280 uA, which settles the 2.5 pF
+* of joined plates within the 0.5 ns pulse.
 xreplicareference reference_gate bias vss vss sg13_lv_nmos w=1u l=2u
 xreplicadiode reference_gate reference_gate vdd vdd sg13_lv_pmos w=4u l=0.5u
-xreplicasource vtop reference_gate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4
+xreplicasource vtop reference_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8
 
 * Hold vtop near VDD while the clock is stopped, so the replica settles the joined
 * plates from above, where it is fastest. Under 1 uA, about 0.2 mV a cycle.

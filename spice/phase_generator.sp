@@ -25,9 +25,9 @@ xnb mid b vss vss sg13_lv_nmos w={wnb} l=0.13u
 .subckt phase_delay_bias clk late_b vdd vss
 * 1.25u: keeps the switch resistance small against the rppd at ss
 xcharge top clk vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-* 85u: about 44 kohm and 8 fF, a bias pulse of about 0.4 ns at ff, 1.32 V, -40 C that still
+* 100u: about 52 kohm and 9 fF, a bias pulse of about 0.45 ns at ff, 1.32 V, -40 C that still
 * ends 0.4 ns before the rising clock at ss, 1.08 V
-xr top slow vss rppd w=0.5u l=85u
+xr top slow vss rppd w=0.5u l=100u
 * 0.35u: three times the feedback PMOS, so the rising clock always clears the node
 xrestore slow clk vss vss sg13_lv_nmos w=0.35u l=0.13u
 
@@ -47,8 +47,9 @@ xfeedback slow late_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * open the top plates at the rising clock, close them after amplify has fallen
 * 6u NMOS on clk: 35 ps at ss into the 65 fF of top kick, wire and the sample_b inverter
-* 3u PMOS pair: closes the top plates within 0.35 ns of amplify falling at ss
-xearly clk amplify sample_early vdd vss phase_nor2 wna=6u wnb=0.3u wp=3u
+* 8u PMOS pair: closes the top plates within about 0.2 ns of amplify falling at ss, so the bias
+* pulse that follows has time to settle the joined plates
+xearly clk amplify sample_early vdd vss phase_nor2 wna=6u wnb=0.3u wp=8u
 
 * open the input switches two stages after the top plates
 * 9u PMOS: rises into 45 fF in 35 ps at typical

@@ -22,18 +22,23 @@ xwiregn gate_n vss cparasitic c=3f
 * top plates joined and to vtop
 * 20u, five fingers: 20 ohm of the 60 ohm tracking loop, equal junctions on both gates
 xtopshort gate_p top_line gate_n vss sg13_lv_nmos w=20u l=0.13u ng=5
-* 2u: the plates follow the vtop step to within about 8 mV
-xtopp gate_p top_line vtop vss sg13_lv_nmos w=2u l=0.13u
-xtopn gate_n top_line vtop vss sg13_lv_nmos w=2u l=0.13u
+* 8u: the replica settles the joined plates through these within its pulse at ss, 1.08 V, -40 C,
+* where 2u (about 6 ns into 1.25 pF) left the plates where the last cycle put them
+xtopp gate_p top_line vtop vss sg13_lv_nmos w=8u l=0.13u ng=2
+xtopn gate_n top_line vtop vss sg13_lv_nmos w=8u l=0.13u ng=2
 * 17u square, 0.43 pF: nine times the line
 xtopkick top_line top_kick cap_cmim w=17u l=17u
-xtoprestore top_line restore_line vtop vss sg13_lv_nmos w=0.6u l=0.13u
+* The top line rests at vcm, not at vtop. Rested at vtop, it took the kick plate's charge from the
+* reference in every cycle, which pulled vtop about 0.3 V down through the amplify phase at slow.
+* 3u: returns the line and its 0.43 pF kick plate to vcm within about 0.3 ns of the amplify edge
+* at ss, 1.08 V, -40 C, from power-up as well; 0.6u took about 4 ns
+xtoprestore top_line restore_line vcm vss sg13_lv_nmos w=3u l=0.13u
 
 * The top restore gets its own small line, kicked from vtop with the hold line. Gated by the hold
 * line, it would leak 0.2 uA at fast (vcm 0.33 V above vtop) through a clock stop low, and its
 * oxide would see more than VDD + 10 % there.
-* 4u square, 24 fF: nine times the restore gate and route
-xrestorekick restore_line hold_kick cap_cmim w=4u l=4u
+* 6u square, 50 fF: about seven times the restore gate and route
+xrestorekick restore_line hold_kick cap_cmim w=6u l=6u
 xrestorerestore restore_line top_line vtop vss sg13_lv_nmos w=0.3u l=0.13u
 
 * The kick resistors delay the top line by about 30 ps at typical and so move the opening later
