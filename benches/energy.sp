@@ -11,7 +11,7 @@ vtrim0 trim0 0 0
 * The blocks sit at the top level here, so each supply pin can carry a current probe.
 .include ../spice/residue_amp_blocks.sp
 vground vss 0 0
-.probe I(xphase,10) I(xsampler,12) I(xintegrator,10) I(xintegrator,6) I(xdetect,9) I(xtrim,6)
+.probe I(xphase,11) I(xsampler,12) I(xintegrator,11) I(xintegrator,6) I(xdetect,9) I(xtrim,6)
 
 .param amplitude=18.75m
 

@@ -17,7 +17,7 @@ binp inp_source 0 v=v(vcm)+v(input)/2
 binn inn_source 0 v=v(vcm)-v(input)/2
 
 * replica twin held in its bias pulse, whose reference is the replica's own level
-xtwin 0 0 twin_outp twin_outn twin_vtop twin_cascode 0 vdd vdd vdd 0 integrator
+xtwin 0 0 twin_outp twin_outn twin_vtop twin_cascode 0 vdd vdd vdd vdd 0 integrator
 vtwinoutp twin_outp 0 {vdd}
 vtwinoutn twin_outn 0 {vdd}
 vtwincascode twin_cascode 0 0

@@ -16,7 +16,7 @@ binn inn_source 0 v=v(vcm)-v(input)/2
 * The outputs are held through 1 H inductors, open over the noise band, so the outputs integrate
 * on their real loads. The cascode line is driven at its own node, which only capacitors hold in use.
 * The levels come from the transient before the noise run.
-xcore core_gate_p core_gate_n core_outp core_outn core_vtop 0 core_tail vdd 0 vdd 0 integrator
+xcore core_gate_p core_gate_n core_outp core_outn core_vtop 0 core_tail vdd 0 0 vdd 0 integrator
 * The held core stays off through the main transient and is switched on for the noise run.
 vcoretail core_tail 0 dc 0
 xcoretrim core_outp core_outn 0 0 vdd vdd 0 gain_trim

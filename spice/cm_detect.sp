@@ -173,8 +173,10 @@ xlatchclear stop_b amplify_b stop vdd vss detect_nor2 wn=1u wp=2u
 * One-shot charge of tail and cascode drive at the amplify edge
 xpulsedelay1 amplify_d pulse1 vdd vss detect_inverter wn=0.3u wp=0.5u
 xpulsedelay2 pulse1 pulse2 vdd vss detect_inverter wn=0.3u wp=0.5u
-xpulsedelay3 pulse2 pulse_late_b vdd vss detect_inverter wn=0.3u wp=0.5u
-* 3u NMOS: the 14 um of pull-up gates down within 30 ps of amplify; three gate delays of
+xpulsedelay3 pulse2 pulse3 vdd vss detect_inverter wn=0.3u wp=0.5u
+xpulsedelay4 pulse3 pulse4 vdd vss detect_inverter wn=0.3u wp=0.5u
+xpulsedelay5 pulse4 pulse_late_b vdd vss detect_inverter wn=0.3u wp=0.5u
+* 3u NMOS: the 14 um of pull-up gates down within 30 ps of amplify; five gate delays of
 * charge take the tail to VDD at slow
 xpulsegate amplify pulse_late_b pulse_b vdd vss detect_nand2 wn=3u wp=2u
 

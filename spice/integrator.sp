@@ -1,6 +1,6 @@
 * Cascoded integrator core
 
-.subckt integrator gate_p gate_n outp outn vtop cascode tail output_reset_b bias vdd vss
+.subckt integrator gate_p gate_n outp outn vtop cascode tail output_reset_b bias step_b vdd vss
 
 * input pair, four matched instances a side
 * 28u/0.18u: 20 um2 a side for offset, and about 0.6 mA a side at mid-integration (typical)
@@ -27,7 +27,7 @@ xboostn gate_n tail cap_cmim w=7.2u l=7.2u
 * tail switch
 * 10u: about 60 ohm, about 70 mV at mid-integration (typical). The drop is common mode only, so it
 * costs no differential gm and it evens out the pair current over the corners.
-xtail source tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xtail source tail vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * cascode pair, p side into outp so the gain is non-inverting
 * 24u: small turn-on charge on the line and little drain capacitance on the outputs
@@ -91,10 +91,12 @@ xrop outp output_reset_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xron outn output_reset_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xroshort outp output_reset_b outn vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* beta1 step drive, low in the bias pulse
-* 4u/2u: the 220 fF step settles within 0.3 ns of the pulse edges
-xstepp step bias vdd vdd sg13_lv_pmos w=4u l=0.13u
-xstepn step bias vss vss sg13_lv_nmos w=2u l=0.13u
+* beta1 step drive, low from the falling clock to the end of the bias pulse
+* The step falls while vtop is still apart from the plates, so the replica settles the joined
+* plates from above, where it is fast; falling in the pulse, it left them 40 to 70 mV low.
+* 4u/2u: the step settles within 0.3 ns of the pulse edges
+xstepp step step_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xstepn step step_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * reference replica at the pair length, on only in the bias pulse
 * 160u: about 0.9 uA/um at typical, where its level moves little with its current
@@ -129,15 +131,15 @@ xcb10 vtop step cap_cmim w=3.6u l=3.6u
 xcb11 vtop step cap_cmim w=3.6u l=3.6u
 xcb12 vtop step cap_cmim w=3.6u l=3.6u
 
-* cascode line: three units stepped by the cascode drive, five fixed
+* cascode line: four units stepped by the cascode drive, four fixed
 xcl1 line cascode cap_cmim w=3.6u l=3.6u
 xcl2 line cascode cap_cmim w=3.6u l=3.6u
 xcl3 line cascode cap_cmim w=3.6u l=3.6u
+xcl4 line cascode cap_cmim w=3.6u l=3.6u
 xcf1 line vss cap_cmim w=3.6u l=3.6u
 xcf2 line vss cap_cmim w=3.6u l=3.6u
 xcf3 line vss cap_cmim w=3.6u l=3.6u
 xcf4 line vss cap_cmim w=3.6u l=3.6u
-xcf5 line vss cap_cmim w=3.6u l=3.6u
 
 * line replica at the cascodes' density, on only in the bias pulse
 * 4u on about 55 uA from the mirror: C1 ends at 0.25 V (slow) to 0.32 V (fast)

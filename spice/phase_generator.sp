@@ -43,7 +43,7 @@ xreadn late_b slow vss vss sg13_lv_nmos w=0.15u l=0.4u
 xfeedback slow late_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u
 .ends phase_delay_bias
 
-.subckt phase_generator clk sample sample_b sample_early amplify amplify_b output_reset_b bias tail vdd vss
+.subckt phase_generator clk sample sample_b sample_early amplify amplify_b output_reset_b bias step_b tail vdd vss
 
 * open the top plates at the rising clock, close them after amplify has fallen
 * 6u NMOS on clk: 35 ps at ss into the 65 fF of top kick, wire and the sample_b inverter
@@ -95,5 +95,9 @@ xbiasdelay early_b bias_late_b vdd vss phase_delay_bias
 xbiasdrive bias_late_b bias_late vdd vss phase_inverter wn=0.3u wp=0.6u
 * 3u PMOS pair: rises into the 45 fF of replica, step and detect gates within 0.21 ns at ss
 xbias bias_late early_b bias vdd vss phase_nor2 wna=1u wnb=0.3u wp=3u
+
+* reference step, from the falling clock to the end of the bias pulse
+* 1u PMOS pair: 15 fF of step driver and wire, well ahead of the top plates joining
+xstep bias_late clk step_b vdd vss phase_nor2 wna=0.5u wnb=0.5u wp=1u
 
 .ends phase_generator

@@ -22,10 +22,10 @@ xwiregn gate_n vss cparasitic c=3f
 * top plates joined and to vtop
 * 20u, five fingers: 20 ohm of the 60 ohm tracking loop, equal junctions on both gates
 xtopshort gate_p top_line gate_n vss sg13_lv_nmos w=20u l=0.13u ng=5
-* 8u: the replica settles the joined plates through these within its pulse at ss, 1.08 V, -40 C,
-* where 2u (about 6 ns into 1.25 pF) left the plates where the last cycle put them
-xtopp gate_p top_line vtop vss sg13_lv_nmos w=8u l=0.13u ng=2
-xtopn gate_n top_line vtop vss sg13_lv_nmos w=8u l=0.13u ng=2
+* 16u: the joined plates follow the replica and the beta1 step through these within about 0.3 ns
+* at ss, 1.08 V, -40 C, where 2u (about 6 ns into 1.25 pF) left them where the last cycle put them
+xtopp gate_p top_line vtop vss sg13_lv_nmos w=16u l=0.13u ng=4
+xtopn gate_n top_line vtop vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 17u square, 0.43 pF: nine times the line
 xtopkick top_line top_kick cap_cmim w=17u l=17u
 * The top line rests at vcm, not at vtop. Rested at vtop, it took the kick plate's charge from the
@@ -39,7 +39,8 @@ xtoprestore top_line restore_line vcm vss sg13_lv_nmos w=3u l=0.13u
 * oxide would see more than VDD + 10 % there.
 * 6u square, 50 fF: about seven times the restore gate and route
 xrestorekick restore_line hold_kick cap_cmim w=6u l=6u
-xrestorerestore restore_line top_line vtop vss sg13_lv_nmos w=0.3u l=0.13u
+* 1u: returns the restore line within the sample phase from power-up
+xrestorerestore restore_line top_line vtop vss sg13_lv_nmos w=1u l=0.13u
 
 * The kick resistors delay the top line by about 30 ps at typical and so move the opening later
 * by about the tracking lag of the loop (60 ohm into 0.75 pF).
@@ -57,8 +58,10 @@ xinputkick input_line input_kick cap_cmim w=24u l=24u
 * hold switches' turn-on at fast.
 * 2u by 0.7u rppd, about 100 ohm
 xinputdelay sample input_kick vss rppd w=2u l=0.7u
-* 0.8u: returns the line to vcm within the amplify phase
-xinputrestore input_line hold_line vcm vss sg13_lv_nmos w=0.8u l=0.13u
+* 4u: returns the line and its 0.86 pF kick plate to vcm within about 0.3 ns of the amplify edge
+* at ss, 1.08 V, -40 C, also in the first conversion after power-up, where 0.8u left the line
+* 0.3 V low for several conversions and the switches sampled the bottom plates 0.15 V off
+xinputrestore input_line hold_line vcm vss sg13_lv_nmos w=4u l=0.13u
 
 * bottom plates to vcm
 * 12u, three fingers: input switch injection settled to 1 mV within 150 ps at slow
@@ -66,7 +69,8 @@ xholdp bottom_p hold_line vcm vss sg13_lv_nmos w=12u l=0.13u ng=3
 xholdn bottom_n hold_line vcm vss sg13_lv_nmos w=12u l=0.13u ng=3
 * 17.5u square, 0.46 pF: twelve times the line
 xholdkick hold_line hold_kick cap_cmim w=17.5u l=17.5u
-xholdrestore hold_line input_line vcm vss sg13_lv_nmos w=0.6u l=0.13u
+* 3u: the same for the hold line in the sample phase
+xholdrestore hold_line input_line vcm vss sg13_lv_nmos w=3u l=0.13u
 * The hold line lags amplify by about 15 ps, so that at fast transistors with slow passives the
 * bottom plates leave the input only after the top plates have opened.
 * 2u by 2.6u rppd, about 370 ohm

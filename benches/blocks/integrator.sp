@@ -20,6 +20,7 @@ vshift warm_shift 0 {shift}
 * phases of a 4 ns period, clock rising at 2 ns + 4 ns k
 vclock clock 0 pulse(0 {vdd} 2.0n 40p 40p 1.96n 4n)
 vbias bias 0 pulse(0 {vdd} 0.15n 30p 30p 0.7n 4n)
+vstep step_b 0 pulse(0 {vdd} 0.02n 30p 30p 0.83n 4n)
 vearly early 0 pulse(0 {vdd} 0.10n 20p 20p 1.88n 4n)
 vsample sample 0 pulse(0 {vdd} 0.10n 20p 20p 1.91n 4n)
 vamplify amplify 0 pulse(0 {vdd} 2.0n 30p 30p 1.95n 4n)
@@ -77,14 +78,14 @@ bresetbuffer output_reset_b 0 v=v(reset_slewed)
 
 * core on its own supply, and its loads: trim at mid-code, stage-2 DAC, detect coupling
 vcore core_vdd 0 {vdd}
-xdut gate_p gate_n outp outn vtop cascode tail output_reset_b bias core_vdd 0 integrator
+xdut gate_p gate_n outp outn vtop cascode tail output_reset_b bias step_b core_vdd 0 integrator
 xtrim outp outn 0 0 standin_vdd standin_vdd 0 gain_trim
 xdac outp outn vcm 0 stage2_dac
 xcouplep outp 0 cap_cmim w=3.6u l=3.6u
 xcouplen outn 0 cap_cmim w=3.6u l=3.6u
 
 * replica twin held in its bias pulse, whose reference is the replica's own level
-xtwin 0 0 twin_outp twin_outn twin_vtop 0 0 standin_vdd standin_vdd standin_vdd 0 integrator
+xtwin 0 0 twin_outp twin_outn twin_vtop 0 0 standin_vdd standin_vdd standin_vdd standin_vdd 0 integrator
 vtwinoutp twin_outp 0 {vdd}
 vtwinoutn twin_outn 0 {vdd}
 

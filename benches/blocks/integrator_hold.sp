@@ -9,6 +9,7 @@ vreference vcm 0 {vdd/2}
 
 * Phases of a 4 ns period: sample to 2 ns, amplify from 2.1 ns, a 0.6 ns integration window from 2.45 ns
 vbias bias 0 pulse(0 {vdd} 0.05n 30p 30p 1.0n 4n)
+vstep step_b 0 pulse(0 {vdd} 0.0n 30p 30p 1.08n 4n)
 vearly early 0 pulse(0 {vdd} 0.10n 20p 20p 1.88n 4n)
 vsample sample 0 pulse(0 {vdd} 0.10n 20p 20p 1.91n 4n)
 vamplify amplify 0 pulse(0 {vdd} 2.10n 30p 30p 1.85n 4n)
@@ -39,7 +40,7 @@ cwiren gate_n 0 8f
 cloadp outp 0 180f
 cloadn outn 0 180f
 
-xdut gate_p gate_n outp outn vtop cascode tail output_reset_b bias vdd 0 integrator
+xdut gate_p gate_n outp outn vtop cascode tail output_reset_b bias step_b vdd 0 integrator
 bdifference difference 0 v=v(outp)-v(outn)
 
 .control

@@ -22,7 +22,9 @@ vduty40 clock_5 clock_4 PULSE(0 {vdd} 2033.975n 50p 50p 1.55n 4n 3)
 vduty60 clock_source clock_5 PULSE(0 {vdd} 2045.975n 50p 50p 2.35n 4n 4)
 rclock clock_source clk 100
 
-xdut clk sample sample_b sample_early amplify amplify_b output_reset_b bias tail vdd 0 phase_generator
+xdut clk sample sample_b sample_early amplify amplify_b output_reset_b bias step_b tail vdd 0 phase_generator
+* step driver gates and wire
+xcstep step_b 0 cparasitic c=15f
 
 * Tail stand-in: on a fixed delay after amplify, off tail_width later or with amplify, and never
 * while enable is 0. A ramp of 1 V/ns, started by amplify and cleared 10 ps after amplify falls,
