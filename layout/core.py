@@ -61,8 +61,8 @@ FLOORPLANS = {
              {"bottom": "gate_p", "rows": 1, "columns": ["xneutraln"]},
              {"bottom": "tail", "rows": 1, "columns": ["xboostp", "xboostn"]}],
             [{"bottom": "step", "rows": 4, "columns": ["xcb"] * 3},
-             {"bottom": "cascode", "rows": 3, "columns": ["xcl"]},
-             {"bottom": "vss", "rows": 5, "columns": ["xcf"]}],
+             {"bottom": "cascode", "rows": 4, "columns": ["xcl"]},
+             {"bottom": "vss", "rows": 4, "columns": ["xcf"]}],
         ],
     },
     "cm_detect": {
