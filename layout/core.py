@@ -66,15 +66,30 @@ FLOORPLANS = {
         ],
     },
     "cm_detect": {
-        "rows": [],
-        # Sense node's coupling and step capacitors as one matched group, common centroid in one row
+        # The sense node's stages, the set switch and the far-plate switches sit next to their
+        # capacitors, so the sense node, the first stage and the kicked lines carry little wiring
+        "rows": [
+            ["ptap", "xfirstn", "xfirstfoot", "xfirsthold", "xset1", "xset2", "xsetkick.xreleasecascode",
+             "xsetkick.xrelease", "xsecondn", "xsecondfoot", "ptap", "xpassnp", "xpassnn",
+             "xfarkick.xreleasecascode", "xfarkick.xrelease", "ptap"],
+            ["ntap", "xfirstload", "xsetmid", "xsetkick.xcharge", "xsecondload", "xsecondhold", "ntap", "xpasspp",
+             "xpasspn", "xparkp", "xparkn", "xfarkick.xcharge", "ntap"],
+        ],
+        # Sense node's coupling and step capacitors as one matched group, common centroid in one row,
+        # beside the kick plates of the set and far-plate lines
         "blocks": [
             [{"bottom": ["vss", "farp", "farn", "arm", "farn", "farp", "vss"], "rows": 1,
-              "columns": ["dummy", "xcouplep", "xcouplen", "xstep", "xcouplen", "xcouplep", "dummy"]}],
+              "columns": ["dummy", "xcouplep", "xcouplen", "xstep", "xcouplen", "xcouplep", "dummy"]},
+             {"bottom": "set_kick", "rows": 1, "columns": ["xsetkick.xkick"]},
+             {"bottom": "far_kick", "rows": 1, "columns": ["xfarkick.xkick"]}],
         ],
         # Pack the rest in rows of about this width, um
         "auto_width": 60.0,
-        "order": ["blocks 0", "auto caps", "auto rows"],
+        # A tighter track pitch than the integrator's: the detect's logic nets are many, and at
+        # 1.2 um their channels made the cell 430 um tall and each net 40 to 80 fF long.
+        # The held outputs cross the detect on two tracks only, so they go without shields here.
+        "pitch": 0.6,
+        "order": ["row 0", "blocks 0", "row 1", "auto caps", "auto rows"],
     },
 }
 
@@ -323,8 +338,6 @@ class CapBlock:
                 cell.add(gdstk.Reference(self.kit, (cx, y + 0.6 + row * self.pitch)))
             # Fill the gaps between units of a column on Metal5, so its bottom plates are one piece
             rect(cell, "m5", cx - 0.6, y, cx + self.size + 0.6, block_top)
-            if not self.split and column + 1 < len(self.columns):
-                rect(cell, "m5", cx + self.size + 0.6, y, cx + self.pitch - 0.6, block_top)
             # Take the column's strap above the block and down to Metal4
             center = cx + (top_plate[0][0] + top_plate[1][0]) / 2
             pad = block_top + 0.6 + 0.65
@@ -514,6 +527,7 @@ def build_cell(cell_name, library, kit_cells, devices):
     """Place the rows from the bottom, each between a lower channel for gates and bottom plates
     and an upper channel for drains, sources, ties and top plates."""
     cell = library.new_cell(cell_name)
+    pitch = FLOORPLANS[cell_name].get("pitch", TRACK_PITCH)
     rows, block_rows, auto = build_items(cell_name, devices, kit_cells)
     order = FLOORPLANS[cell_name].get("order")
     if order is None:
@@ -531,7 +545,7 @@ def build_cell(cell_name, library, kit_cells, devices):
         down_nets = ordered(net for item in items for net in item.down_nets())
         up_nets = ordered(net for item in items for net in item.up_nets())
         lower = y + CHANNEL_MARGIN
-        bottom = lower + len(down_nets) * TRACK_PITCH + CHANNEL_MARGIN
+        bottom = lower + len(down_nets) * pitch + CHANNEL_MARGIN
         height = max(item.height for item in items)
         x, ups, downs = 0.0, [], []
         for item in items:
@@ -543,7 +557,7 @@ def build_cell(cell_name, library, kit_cells, devices):
         upper = row["top"] + CHANNEL_MARGIN + 0.7
         channels.append({"base": lower, "nets": down_nets, "terminals": downs, "row": row})
         channels.append({"base": upper, "nets": up_nets, "terminals": ups, "row": row})
-        y = upper + len(up_nets) * TRACK_PITCH
+        y = upper + len(up_nets) * pitch
     return cell, channels, y
 
 
@@ -568,12 +582,12 @@ def local_spine(start, low, high, net, obstacles, left, right):
     return None
 
 
-def route(cell, channels, ports):
+def route(cell, channels, ports, pitch=TRACK_PITCH):
     spans = {}
     track_y = {}
     for index, channel in enumerate(channels):
         for k, net in enumerate(channel["nets"]):
-            track_y[index, net] = channel["base"] + (k + 0.5) * TRACK_PITCH
+            track_y[index, net] = channel["base"] + (k + 0.5) * pitch
             spans.setdefault(net, []).append(index)
     # Run each net that spans channels on a Metal4 spine among its terminals, in the first column
     # clear of every other Metal4 wire over its height; vss, and a net with no clear column, take
@@ -600,10 +614,10 @@ def route(cell, channels, ports):
                 obstacles.append((found, low, high, net))
                 continue
         if net != "vss" and sum(xs) / len(xs) < middle:
-            spine_x[net] = -1.2 - sides["left"] * TRACK_PITCH
+            spine_x[net] = -1.2 - sides["left"] * pitch
             sides["left"] += 1
         else:
-            spine_x[net] = right + sides["right"] * TRACK_PITCH
+            spine_x[net] = right + sides["right"] * pitch
             sides["right"] += 1
     for index, channel in enumerate(channels):
         for net in channel["nets"]:
@@ -626,11 +640,11 @@ def route(cell, channels, ports):
     if "vss" not in spine_x:
         raise LayoutError("vss has no spine for the shields")
     shields = []
-    for index, channel in enumerate(channels):
+    for index, channel in enumerate(channels if pitch >= 2 * TRACK + 0.42 else []):
         for k in range(len(channel["nets"]) - 1):
             if not {"outp", "outn"} & set(channel["nets"][k:k + 2]):
                 continue
-            ty = channel["base"] + (k + 1) * TRACK_PITCH
+            ty = channel["base"] + (k + 1) * pitch
             rect(cell, "m3", -0.6, ty - TRACK / 2, spine_x["vss"] + 0.2, ty + TRACK / 2)
             square(cell, "via3", spine_x["vss"], ty, VIA)
             shields.append(ty)
@@ -665,7 +679,7 @@ def main():
         cell, channels, top = build_cell(cell_name, library, kit_cells, cell_devices)
         for channel in channels[::2]:
             draw_well(cell, channel)
-        route(cell, channels, ports)
+        route(cell, channels, ports, FLOORPLANS[cell_name].get("pitch", TRACK_PITCH))
         for kit in cell.dependencies(True):
             if kit.name != "$$$CONTEXT_INFO$$$":
                 library.add(kit)

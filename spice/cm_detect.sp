@@ -28,6 +28,10 @@ xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends detect_nor2
 
+* The gates below are sized for the 30 to 60 fF of wiring that each logic net of the drawn cell
+* carries; at a third of these sizes the kick and bias delays of the drawn cell outlasted the
+* bias pulse, and the level was never set.
+
 * Kicked switch line: 0 V while in is low, VDD + kick from about six gate delays after in rises.
 * The line is charged to VDD while kick is still low, then kick lifts it through the MIM. On
 * the way down kick falls two gates after in and the pull-down follows, so the line never goes
@@ -36,21 +40,21 @@ xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .subckt detect_kick in out kick vdd vss plate=3.6u
 
 * delay to the kick
-xdelay1 in d1 vdd vss detect_inverter wn=0.3u wp=0.5u
-xdelay2 d1 d2 vdd vss detect_inverter wn=0.3u wp=0.5u
-xdelay3 d2 d3 vdd vss detect_inverter wn=0.3u wp=0.5u
-xdelay4 d3 d4 vdd vss detect_inverter wn=0.3u wp=0.5u
-xkickgate in d4 kick_b vdd vss detect_nand2 wn=1u wp=1u
-* 2u/1u: the 20 fF kick plate
-xkickdrive kick_b kick vdd vss detect_inverter wn=1u wp=2u
+xdelay1 in d1 vdd vss detect_inverter wn=2u wp=4u
+xdelay2 d1 d2 vdd vss detect_inverter wn=2u wp=4u
+xdelay3 d2 d3 vdd vss detect_inverter wn=2u wp=4u
+xdelay4 d3 d4 vdd vss detect_inverter wn=2u wp=4u
+xkickgate in d4 kick_b vdd vss detect_nand2 wn=2u wp=2u
+* 6u/3u: the 40 to 55 fF kick plate and its wiring within about 50 ps
+xkickdrive kick_b kick vdd vss detect_inverter wn=3u wp=6u
 
 * charge to VDD between in rising and the kick
-xchargegate in d3 charge_b vdd vss detect_nand2 wn=1u wp=0.5u
-* 2u: the line within one gate delay
-xcharge out charge_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xchargegate in d3 charge_b vdd vss detect_nand2 wn=2u wp=2u
+* 4u: the line, its kick plate and its wiring to VDD within the three gates before the kick
+xcharge out charge_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * release after the kick has fallen
-xreleasegate in kick release vdd vss detect_nor2 wn=0.5u wp=1u
+xreleasegate in kick release vdd vss detect_nor2 wn=2u wp=4u
 * The upper device keeps the lower one's drain under VDD while the line is kicked.
 xreleasecascode out vdd release_mid vss sg13_lv_nmos w=1u l=0.13u
 xrelease release_mid release vss vss sg13_lv_nmos w=1u l=0.13u
@@ -62,27 +66,27 @@ xkick out kick cap_cmim w={plate} l={plate}
 .subckt cm_detect outp outn amplify output_reset_b bias cascode tail ready vdd vss
 
 * Phases
-* 2u/1u: the latch clear and the gates below within one FO4
-xamplifyb amplify amplify_b vdd vss detect_inverter wn=1u wp=2u
-xamplifyd amplify_b amplify_d vdd vss detect_inverter wn=1u wp=2u
+* 4u/2u: the latch clear and the gates below, over 40 to 60 fF of drawn wiring, within one FO4
+xamplifyb amplify amplify_b vdd vss detect_inverter wn=2u wp=4u
+xamplifyd amplify_b amplify_d vdd vss detect_inverter wn=2u wp=4u
 * Armed from the end of the output reset until the stop. Amplify is taken two gates late, so
 * the reset's own fall after amplify cannot arm the detect for a moment.
-xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=1u wp=1u
-* 1u/0.5u: the second stage's bias
-xarmed armed_b armed vdd vss detect_inverter wn=0.5u wp=1u
-xarmedd armed armed_d_b vdd vss detect_inverter wn=0.5u wp=1u
-xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=0.5u wp=1u
-xarmb armed_d arm_b vdd vss detect_inverter wn=0.5u wp=1u
+xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=2u wp=2u
+* 2u/1u: the second stage's bias
+xarmed armed_b armed vdd vss detect_inverter wn=1u wp=2u
+xarmedd armed armed_d_b vdd vss detect_inverter wn=1u wp=2u
+xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=1u wp=2u
+xarmb armed_d arm_b vdd vss detect_inverter wn=1u wp=2u
 
 * Threshold step from the end of the output reset until amplify falls. It stays up after the
 * stop, so the far plates are back at VDD before the step leaves the sense node.
-xstepgate amplify_d output_reset_b arm_step_b vdd vss detect_nand2 wn=1u wp=1u
-* 2u/1u: the 10 fF step within one FO4
-xarmstep arm_step_b arm vdd vss detect_inverter wn=1u wp=2u
+xstepgate amplify_d output_reset_b arm_step_b vdd vss detect_nand2 wn=2u wp=2u
+* 4u/2u: the 10 fF step and its drawn wiring within one FO4
+xarmstep arm_step_b arm vdd vss detect_inverter wn=2u wp=4u
 
 * Running from amplify to the stop
-xrungate amplify_d stop_b run_b vdd vss detect_nand2 wn=1u wp=1u
-xrun run_b run vdd vss detect_inverter wn=0.5u wp=1u
+xrungate amplify_d stop_b run_b vdd vss detect_nand2 wn=2u wp=2u
+xrun run_b run vdd vss detect_inverter wn=1u wp=2u
 
 * Sense node
 * Two 10 fF units from each far plate and one onto the step line, so Cstep/2Cc is 1/4 exactly.
@@ -97,19 +101,20 @@ xstep sense arm cap_cmim w=2.6u l=2.6u
 * outputs inside the output reset, which takes both to VDD before the threshold step.
 * 2u NMOS on the kicked line for the low part of the range, 2u PMOS for the top: the plates
 * follow the outputs within a few ps down to 0.4 V at ss, 1.08 V, -40 C
-* 2.6u plate, about 10 fF: the line reaches VDD + 0.3 V, and its oxide stays under 1.35 V with
-* the outputs down to 0.3 V at fast
-xfarkick run far_gate far_kick vdd vss detect_kick plate=2.6u
+* 5.2u plate, about 40 fF: the kick survives the 30 to 40 fF of wiring that the drawn line
+* carries, where a 10 fF plate left it at VDD + 0.1 V; the charge PMOS clamps the line near
+* VDD + |Vtp|
+xfarkick run far_gate far_kick vdd vss detect_kick plate=5.2u
 xpassnp farp far_gate outp vss sg13_lv_nmos w=2u l=0.13u
 xpassnn farn far_gate outn vss sg13_lv_nmos w=2u l=0.13u
 xpasspp farp run_b outp vdd sg13_lv_pmos w=2u l=0.13u
 xpasspn farn run_b outn vdd sg13_lv_pmos w=2u l=0.13u
 * The plates return to VDD only after the kicked line is released, so the outputs are never
 * tied to VDD at the stop.
-xparkgate run far_kick park vdd vss detect_nor2 wn=0.3u wp=0.6u
-xparkdelay1 park park1 vdd vss detect_inverter wn=0.3u wp=0.5u
-xparkdelay2 park1 park2 vdd vss detect_inverter wn=0.3u wp=0.5u
-xparkdelay3 park2 park_b vdd vss detect_inverter wn=0.5u wp=1u
+xparkgate run far_kick park vdd vss detect_nor2 wn=2u wp=4u
+xparkdelay1 park park1 vdd vss detect_inverter wn=2u wp=4u
+xparkdelay2 park1 park2 vdd vss detect_inverter wn=2u wp=4u
+xparkdelay3 park2 park_b vdd vss detect_inverter wn=1u wp=2u
 * 1u: the plates settle at VDD within the first 0.2 ns of the hold at slow
 xparkp farp park_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xparkn farn park_b vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -118,9 +123,9 @@ xparkn farn park_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 * T-switch from the sense node to the first stage's output on a kicked line. While it is off
 * its middle node sits at VDD, so the sense-side device has its gate 0.4 V or more below its
 * source and leaks nothing measurable at fast.
-* 3.6u plate, about 20 fF: the set switch needs 0.35 V of drive at 0.66 V with its body effect
-* at ss, 1.08 V, -40 C; the line reaches 2.0 V at fast_cold, 1.4 V above the set level
-xsetkick bias set_gate set_kick vdd vss detect_kick plate=3.6u
+* 6u plate, about 55 fF: the set switch needs 0.35 V of drive at 0.66 V with its body effect
+* at ss, 1.08 V, -40 C, also with the 35 fF of wiring on the drawn line
+xsetkick bias set_gate set_kick vdd vss detect_kick plate=6u
 xset1 sense set_gate set_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xset2 set_mid set_gate first vss sg13_lv_nmos w=0.6u l=0.13u
 * 0.6u: the least on-resistance at the set level 0.66 V with its body effect at ss, -40 C;
@@ -128,16 +133,16 @@ xset2 set_mid set_gate first vss sg13_lv_nmos w=0.6u l=0.13u
 xsetmid set_mid setting vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * The stage stays biased and the middle node released until four gates after the switch has
 * opened.
-xsetlate1 set_kick set_late1 vdd vss detect_inverter wn=0.3u wp=0.5u
-xsetlate2 set_late1 set_late2 vdd vss detect_inverter wn=0.3u wp=0.5u
-xsetlate3 set_late2 set_late3 vdd vss detect_inverter wn=0.3u wp=0.5u
-xsetlate4 set_late3 set_late vdd vss detect_inverter wn=0.3u wp=0.5u
-xsettinggate bias set_late setting_b vdd vss detect_nor2 wn=0.3u wp=0.6u
-xsetting setting_b setting vdd vss detect_inverter wn=0.3u wp=0.5u
+xsetlate1 set_kick set_late1 vdd vss detect_inverter wn=2u wp=4u
+xsetlate2 set_late1 set_late2 vdd vss detect_inverter wn=2u wp=4u
+xsetlate3 set_late2 set_late3 vdd vss detect_inverter wn=2u wp=4u
+xsetlate4 set_late3 set_late vdd vss detect_inverter wn=2u wp=4u
+xsettinggate bias set_late setting_b vdd vss detect_nor2 wn=2u wp=4u
+xsetting setting_b setting vdd vss detect_inverter wn=2u wp=4u
 
 * Stages biased while setting and from the threshold step to the stop
-xenablegate setting armed_d enable_b vdd vss detect_nor2 wn=0.5u wp=1u
-xenable enable_b enable vdd vss detect_inverter wn=1u wp=1u
+xenablegate setting armed_d enable_b vdd vss detect_nor2 wn=2u wp=4u
+xenable enable_b enable vdd vss detect_inverter wn=4u wp=4u
 
 * First stage: NMOS common source with a footer, PMOS load
 * 4u: a trip level low enough for the set switch at ss, 1.08 V, -40 C, with 6 fF of gate on
@@ -161,21 +166,21 @@ xsecondload second arm_b vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 xsecondhold second armed_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * Trip driver
-* 6u PMOS: drives the 14 um of stop pull-downs and the latch, trip up about 60 ps after the
+* 12u PMOS: drives the 14 um of stop pull-downs and the latch, trip up about 60 ps after the
 * second stage crosses at typical
-xtrip second trip vdd vss detect_inverter wn=1u wp=6u
+xtrip second trip vdd vss detect_inverter wn=2u wp=12u
 
 * Reset-dominant latch, set by the trip, cleared while amplify is low
-* 2u/1u NORs: the latch holds within two gate delays of the trip, before the trip falls
-xlatchset stop trip stop_b vdd vss detect_nor2 wn=1u wp=2u
-xlatchclear stop_b amplify_b stop vdd vss detect_nor2 wn=1u wp=2u
+* 4u/2u NORs: the latch holds within two gate delays of the trip, before the trip falls
+xlatchset stop trip stop_b vdd vss detect_nor2 wn=2u wp=4u
+xlatchclear stop_b amplify_b stop vdd vss detect_nor2 wn=2u wp=4u
 
 * One-shot charge of tail and cascode drive at the amplify edge
-xpulsedelay1 amplify_d pulse1 vdd vss detect_inverter wn=0.3u wp=0.5u
-xpulsedelay2 pulse1 pulse2 vdd vss detect_inverter wn=0.3u wp=0.5u
-xpulsedelay3 pulse2 pulse3 vdd vss detect_inverter wn=0.3u wp=0.5u
-xpulsedelay4 pulse3 pulse4 vdd vss detect_inverter wn=0.3u wp=0.5u
-xpulsedelay5 pulse4 pulse_late_b vdd vss detect_inverter wn=0.3u wp=0.5u
+xpulsedelay1 amplify_d pulse1 vdd vss detect_inverter wn=2u wp=4u
+xpulsedelay2 pulse1 pulse2 vdd vss detect_inverter wn=2u wp=4u
+xpulsedelay3 pulse2 pulse3 vdd vss detect_inverter wn=2u wp=4u
+xpulsedelay4 pulse3 pulse4 vdd vss detect_inverter wn=2u wp=4u
+xpulsedelay5 pulse4 pulse_late_b vdd vss detect_inverter wn=2u wp=4u
 * 3u NMOS: the 14 um of pull-up gates down within 30 ps of amplify; five gate delays of
 * charge take the tail to VDD at slow
 xpulsegate amplify pulse_late_b pulse_b vdd vss detect_nand2 wn=3u wp=2u

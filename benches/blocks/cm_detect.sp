@@ -256,12 +256,9 @@ if failures > 0
   quit 1
 end
 
-* Threshold from the cell's own step and coupling capacitors
-let step_c = @c.xdut.xstep.c1[capacitance]
-let couple_p = @c.xdut.xcouplep1.c1[capacitance] + @c.xdut.xcouplep2.c1[capacitance]
-let couple_n = @c.xdut.xcouplen1.c1[capacitance] + @c.xdut.xcouplen2.c1[capacitance]
-let couple_c = couple_p + couple_n
-let design = step_c*supply_v/couple_c
+* Threshold from the cell's capacitor ratio: one step unit on two equal units from each far plate.
+* The ratio is given here, because an extracted cell renames its capacitors.
+let design = 0.25*supply_v
 
 echo
 echo "delta_v2_v = $&dv2_zero"
