@@ -71,12 +71,13 @@ xamplifyb amplify amplify_b vdd vss detect_inverter wn=2u wp=4u
 xamplifyd amplify_b amplify_d vdd vss detect_inverter wn=2u wp=4u
 * Armed from the end of the output reset until the stop. Amplify is taken two gates late, so
 * the reset's own fall after amplify cannot arm the detect for a moment.
-xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=2u wp=2u
-* 2u/1u: the second stage's bias
-xarmed armed_b armed vdd vss detect_inverter wn=1u wp=2u
-xarmedd armed armed_d_b vdd vss detect_inverter wn=1u wp=2u
-xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=1u wp=2u
-xarmb armed_d arm_b vdd vss detect_inverter wn=1u wp=2u
+xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=4u wp=4u
+* 6u/3u and 4u/2u: the stages' bias within one FO4 of the output reset's end over the drawn
+* wiring, where 2u/1u gates left the drawn detect blind for 0.6 ns
+xarmed armed_b armed vdd vss detect_inverter wn=3u wp=6u
+xarmedd armed armed_d_b vdd vss detect_inverter wn=2u wp=4u
+xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=2u wp=4u
+xarmb armed_d arm_b vdd vss detect_inverter wn=2u wp=4u
 
 * Threshold step from the end of the output reset until amplify falls. It stays up after the
 * stop, so the far plates are back at VDD before the step leaves the sense node.
@@ -141,7 +142,7 @@ xsettinggate bias set_late setting_b vdd vss detect_nor2 wn=2u wp=4u
 xsetting setting_b setting vdd vss detect_inverter wn=2u wp=4u
 
 * Stages biased while setting and from the threshold step to the stop
-xenablegate setting armed_d enable_b vdd vss detect_nor2 wn=2u wp=4u
+xenablegate setting armed enable_b vdd vss detect_nor2 wn=2u wp=4u
 xenable enable_b enable vdd vss detect_inverter wn=4u wp=4u
 
 * First stage: NMOS common source with a footer, PMOS load
