@@ -62,7 +62,7 @@ meas tran tail_off when v(tail)=$&half fall=1 from=10.2n
 meas tran c1_reset_charge integ xintegrator:vdd#branch from=$&tail_off to=12n
 let delta_v1_v = supply - c1_low
 let delta_v4_v = supply - output_low
-let c1_total_ff = -c1_reset_charge / (2 * delta_v1_v) * 1e15
+let c1_total_ff = c1_reset_charge / (2 * delta_v1_v) * 1e15
 print delta_v1_v delta_v4_v c1_total_ff
 print energy_pj energy_phase_pj energy_sampler_pj energy_integrator_pj energy_detect_pj energy_trim_pj energy_line_pj vcm_charge_fc
 .endc

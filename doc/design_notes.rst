@@ -567,12 +567,15 @@ tail switch put the pair's source at the same level at every corner, so the
 gates' common-mode drift took a larger share of a smaller overdrive; and the
 pair's current fell with its drain through drain-induced barrier lowering at
 0.13 um. The replica is now fed through a PMOS mirror from an NMOS reference at
-full gate drive, whose current holds within about 15% at the three corners. The
-tail switch is 10 um, whose common-mode drop evens the pair current over the
-corners. An 80 fF capacitor from the tail to each gate lifts the gates by about
-0.07 VDD as the tail rises. With these the pair current at mid-integration is
-0.76 (slow) and 1.05 (fast) times its typical value, against 0.21 and 1.58
-before (integrator block bench, 2 warm-up conversions).
+full gate drive, whose current holds within about 15% at the three corners. A
+10 um tail switch, whose common-mode drop evens the pair current over the
+corners, and an 80 fF capacitor from the tail to each gate, which lifts the
+gates by about 0.07 VDD as the tail rises, gave a pair current at
+mid-integration of 0.76 (slow) and 1.05 (fast) times its typical value, against
+0.21 and 1.58 before (integrator block bench with the 10 um tail, 2 warm-up
+conversions). In the whole circuit the tail only reached about 0.9 V at slow
+and its drop took most of the overdrive there, so the tail switch is now 20 um
+(section Whole circuit below).
 
 Attempts on the way, each on the integrator block bench at typical, slow and
 fast:
@@ -588,17 +591,37 @@ fast:
 Reference within one pulse
 --------------------------
 
-The joined top plates and the reference carry about 2.5 pF. Settling them to
-within 5 mV of the replica's own level in a 0.7 ns pulse needs about 300 uA in
-the replica's last approach, about 0.25 pJ a conversion, against the 0.05 pJ
-of the energy budget. The replica runs at about 140 uA, and the reference
-error after the first pulse from the operating point is 12 to 117 mV (slow and
-fast), and -7 to -19 mV in steady state, where the gates creep back after
-each integration and the joined plates arrive about 30 mV low (integrator
-block bench). A feedback pull-up and pull-down on vtop, set by a sense node,
-ended 30 mV low because its pull-down fired first. A 0.3 um by 10 um PMOS
-parks vtop near VDD through a clock stop, so the replica always settles the
-plates from above, where it is fastest.
+The joined top plates and the reference carry about 2.5 pF. In the whole
+circuit the reference ended 30 to 50 mV below the replica twin's own level at
+typical and fast (gain bench, ``reference_error_mv``), and at slow the plates
+never reached it. Three faults added up, each found in the waveforms of the
+gain bench at slow:
+
+1. The beta1 step fell at the start of the bias pulse, while the plates were
+   joined to vtop, so it pulled them about 0.15 V below the replica's level
+   and the replica's 140 uA source had to charge 2.5 pF back up. The step now
+   falls with the clock (``step_b`` from the phase generator), while vtop is
+   still apart from the plates, so the replica settles the joined plates from
+   above, where it sinks milliamperes. The error fell to 5.2 mV at typical and
+   5.6 mV at fast.
+2. The sampler's top-plate line rested at vtop and its 0.6 um restore device
+   could not recharge the 0.43 pF kick plate in the amplify phase: the line
+   rested near 0.1 V, took the kick plate's charge from vtop in every cycle,
+   and was kicked to only about 1.1 V, so the top switches barely conducted
+   at ss, 1.08 V, -40 C. The line now rests at vcm through a 3 um restore, and
+   the input and hold lines' restores are 4 um and 3 um for the same reason
+   (their lines rested 0.3 V low for several conversions after power-up, and
+   the bottom plates sampled 0.15 V above the input).
+3. The 2 um top switches took about 6 ns to move 1.25 pF at slow. They are
+   16 um.
+
+The bias pulse now starts when sample_early joins the plates, because a pulse
+that began at the falling clock lost half its width before the plates joined.
+A feedback pull-up and pull-down on vtop, tried in the integrator block bench,
+ended 30 mV low because its pull-down fired first, and a 60 um mirror (about
+840 uA into the replica) raised the replica's own level and left the
+reference 53 to 63 mV off (gain bench, typical and fast); neither was kept.
+A 0.3 um by 10 um PMOS parks vtop near VDD through a clock stop.
 
 Gain trim switches and memory
 -----------------------------
@@ -626,3 +649,274 @@ C2. Each change below was run at typical, fast, slow and ss 105 C:
    window.
 4. The pair at 28 um by 0.18 um (20 um2 a side) with the replica at the same
    length: 13.9, 12.3, 16.4 and 12.0 V/V. Kept.
+
+Common-mode detect
+------------------
+
+The detect now follows the third revision. Two 10.6 fF units from each far
+plate and one onto a full-swing step line make Cstep/2Cc exactly 1/4, so the
+threshold is VDD/4. The far plates sit on the outputs from the amplify edge to
+the stop, through a 2 um NMOS on a kicked line and a 2 um PMOS, and return to
+VDD after the stop. In the bias pulse a T-switch on a kicked line shorts the
+first stage (a 4 um NMOS common source with a 1.2 um by 0.3 um PMOS load) as a
+diode, and its middle node sits at VDD while it is off. The step arms the
+detect when the output reset ends. The second stage is a copy of the first.
+Tail and cascode drive are charged by a one-shot at the amplify edge, held by
+keepers of a tenth of the trip pull-down, and discharged by the trip, and a
+reset-dominant NOR latch holds the stop.
+
+The threshold is a capacitor ratio as intended: ``delta_v2_v`` lies within 6%
+of Cstep VDD/2Cc at typical and fast and 7% and 10% above it at slow and at
+ss, 1.08 V, 105 C (detect block bench, first cut of the cell). The stop chain
+is too slow: 255 ps from the crossing to the tail and cascode drive half down
+at typical, 363 ps at slow, 196 ps at fast, against the 96 ps that the
+headroom window leaves at slow. The first stage took about 57 ps to slew to
+its level, the second (then at a quarter of the first's width) about 90 ps,
+the trip driver 55 ps and the tail 25 ps. The final drop in the block bench
+is therefore 0.94 to 1.07 V at every corner, against the window of 0.30 to
+0.45 V. Attempts, each on the detect block bench at typical:
+
+1. A 2 um first stage on a 0.6 um by 0.5 um load (32 uA) and a second stage at
+   half its width: 284 ps from the crossing to the stop, 1.08 pJ.
+2. A 4 fF regeneration capacitor from the second stage back to the sense
+   node: no faster (300 ps), and at slow the second stage fought its hold-up
+   in the setting and latched a false stop. Removed.
+3. A 1.2 um by 0.3 um load (about 90 uA), a quarter-width second stage, a 6 um
+   trip driver and 8 um pull-downs: 255 ps.
+4. The second stage at the first stage's full width (whole circuit): the
+   stop latency from the trip node to the tail is 57 ps at typical and 43 ps
+   at fast (gain bench, ``stop_latency_ps``), but the chain ahead of the trip
+   node still takes most of the time.
+
+Neither way that the architecture names for the slow corner is built yet: a
+chain under 96 ps needs several times the stage current, and a two-step stop
+needs a second threshold with a one-stage path onto the cascode drive. Both
+also need the detect's energy line revisited, because the tail and cascode
+drive alone draw 0.36 pJ against the line of 0.3 pJ.
+
+The threshold moves with the sense node's wiring more than the architecture
+allows: ``make wiring`` (first cut of the cell) moved ``delta_v2_v`` by up to
+20% at ss, 1.08 V, 105 C between no wiring and 56 fF, and the final drop by up
+to 8%. The residual errors that do not cancel (the first stage turning on at
+the step and the set switch's charge as it opens) divide by the outputs'
+share of the sense node, which falls from 0.73 without wiring to 0.49 with the
+28 fF of the drawn node.
+
+The first set switch (0.3 um) sat in subthreshold at 0.7 V on a 1.36 V kicked
+line at slow and the set level wandered between 0.4 and 1.0 V; it is two
+0.6 um devices on a 20 fF kick. A two-gate kick delay let the line reach only
+0.2 V before the kick, so the set switch never closed and the detect latched
+at power-up; the kick waits four gates. At ff, 1.32 V, -40 C the far-plate
+NMOS sees 1.46 V from gate to output and the park PMOS 1.50 V, against 1.45 V,
+because the late stop takes the outputs near 0 V; this stays open with the
+stop chain.
+
+Phase generator
+---------------
+
+The output reset now starts at the clock edge (73 ps at typical, 108 ps at
+slow) and ends two gates after the tail crosses VDD/2 (87 and 129 ps): a latch
+armed while the clock is low is discharged by the tail, and the reset is
+NAND(clk, armed), so it also ends when the clock falls if the tail never
+rises. Clock pin to amplify is 122 ps at typical and 189 ps at slow with the
+real loads (phase generator block bench). The bias pulse now starts when
+sample_early joins the top plates, and a new phase ``step_b`` is high from the
+falling clock to the end of the bias pulse for the integrator's beta1 step.
+
+The phase generator and sampler draw 0.94 pJ in the block bench at typical
+against the line of 0.3 pJ. The loads alone take 0.54 pJ (the sampler's
+kicked lines 0.24, the output reset gates 0.14, the bias load 0.07, the
+detect's amplify input 0.05, wires 0.05). Attempts, each on the phase
+generator block bench at typical and slow:
+
+1. An 8 um amplify inverter with smaller drivers: clock to amplify 183 ps at
+   typical, 1.00 pJ.
+2. A 14 um amplify inverter, 6 um NAND, 8 um reset PMOS: 130 and 200 ps,
+   1.07 pJ, and the reset ended 168 ps after the tail at slow.
+3. An 18 um amplify inverter: 198 ps at slow, slower, because the larger
+   input load on amplify_b outweighs the drive.
+
+The old generator drew 0.92 pJ in the same bench, so the new reset costs
+nothing, but the line of 0.3 pJ cannot be met while the loads stay as they
+are.
+
+Whole circuit
+-------------
+
+With the blocks together, the gain bench on the schematic showed the faults
+below one after the other. Each step gives typical, slow and fast (gain, share
+at 33 mV, integration time), from ``signoff sim signoff/residue_amp.toml gain
+--schematic``:
+
+1. The blocks as first built: 16.8 V/V, 96.0%, 2.15 ns at typical; no
+   conversion at slow; 9.6 V/V at fast. The tail reached only 1.05 V, because
+   its one-shot ended before the tail had charged its boost capacitors, and
+   its 0.3 um keeper could not finish the charge.
+2. Second stage at full width, 0.8 um tail keeper, 8 um PMOS on the
+   sample_early NOR and a 280 uA replica: 16.4 V/V, 95.0%, 2.06 ns at
+   typical, 12.0 V/V at fast, no conversion at slow.
+3. 8 um top switches, the top line rested at vcm with a 3 um restore: 16.1
+   V/V, 98.4%, 2.16 ns at typical, 11.1 V/V at fast, no conversion at slow.
+4. Four of the line's eight units stepped instead of three: 15.6 V/V, 97.7%,
+   2.01 ns at typical, 10.8 V/V at fast.
+5. Eighteen beta1 units instead of twelve: 15.7 V/V at typical, 11.3 at fast,
+   and the reference 49 to 70 mV low; not kept. The gate boost removed with
+   twenty-four beta1 units: no stop at typical; not kept.
+6. The beta1 step falling with the clock (``step_b``): reference within
+   5.2 mV (typical) and 5.6 mV (fast) of the twin, 15.4 V/V, 96.0%, 1.80 ns at
+   typical, 10.9 V/V at fast.
+7. The 4 um tail hold and the input and hold lines' 4 um and 3 um restores:
+   the same at typical and fast, still no conversion at slow.
+8. A 20 um tail switch and a five-gate one-shot: 14.7 V/V, 95.4%, 1.45 ns at
+   typical, 10.5 V/V and 1.25 ns at fast; at slow the conversions complete
+   from the fourth after power-up.
+9. 16 um top switches: 14.6 V/V, 95.7%, 1.48 ns at typical; 19.9 V/V, 85.7%,
+   2.48 ns at slow; 8.9 V/V, 87.5%, 1.29 ns at fast. Kept.
+
+The gain spreads 2.2 times from slow to fast. Two terms set it. The pair
+still ends the integration near weak inversion, where gm/ID follows 1/T,
+because its gates drift down by 0.1 to 0.2 V through the integration. And the
+slow stop chain adds a final drop that depends on the corner: the outputs fall
+for 0.25 to 0.36 ns past the threshold.
+
+Drawn core, third cut
+---------------------
+
+``layout/core.py`` now flattens the small gate subcircuits of a cell, packs
+the detect's remaining devices in rows of about 60 um (each NMOS row beside
+the PMOS row of the same gates, with a tie at least every 30 um), draws the
+sense node's coupling and step capacitors as one common-centroid row whose
+columns keep their own bottom plates, and runs each net's Metal4 spine in the
+first clear column among its terminals instead of at the cell's edge. The
+detect's tracks are on a 0.6 um pitch, the integrator's on 1.2 um. Both blocks
+are DRC clean and match in LVS (``signoff run signoff/integrator.toml`` and
+``signoff/cm_detect.toml``).
+
+The drawn detect failed where its schematic worked. Each attempt below was run
+on the detect block bench with the extracted cell at typical (``signoff sim
+signoff/cm_detect.toml detect``):
+
+1. First drawing, devices in netlist order, tracks on a 1.2 um pitch, spines at
+   the cell's edges: the logic nets carried 50 to 90 fF each, the set level
+   wandered between 0.1 and 1.2 V and no conversion stopped in time.
+2. The sense node's stages, the set switch, the far-plate switches and the
+   two kick plates in rows beside the capacitor group, spines among the
+   terminals, a 0.6 um pitch, and kick plates of 40 and 55 fF instead of 10
+   and 20 fF: the sense node, the first stage and the kicked lines came down
+   to 13 to 20 fF, but the four-gate kick delay (0.3 um gates on 30 to 60 fF
+   of wiring) took 0.6 ns, longer than the bias pulse, so the set switch never
+   closed.
+3. Every gate of the detect doubled or more, the kick driver 6u/3u and its
+   charge PMOS 4u: the level is now set (0.57 to 0.74 V), but the first
+   stage was biased 0.6 ns after the step, through a three-gate chain, while
+   the outputs were already falling; no conversion stopped.
+4. The first stage biased from ``armed`` directly, and the arming gates 4u
+   to 6u: 7 of 10 conversions stop, with ``delta_v2_v`` 0.40 to 0.60 V against
+   0.30 V, a trip delay of about 390 ps and 6.0 pJ a conversion in the block
+   bench (schematic of the same cell: 0.29 V, 237 ps, 2.7 pJ).
+
+The detect's logic is too large for a channel-routed cell: its wiring is as
+large as its gates, so every gate had to grow, and its energy with it. A
+drawn detect that keeps its schematic's timing needs a placement by hand of
+the stop path and the arming logic, or fewer gates.
+
+Wiring sweep of the detect
+--------------------------
+
+``make wiring`` runs the detect's block bench on its schematic with 0, 28 and
+56 fF added on the sense node. Last run, with the cell as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``delta_v2_v``, V (0, 28, 56 fF)
+     - Change
+     - ``final_drop_v``, V (0, 28, 56 fF)
+     - Change
+   * - typical
+     - 0.285, 0.300, 0.307
+     - 7.7%
+     - 0.915, 0.949, 0.982
+     - 7.4%
+   * - slow
+     - 0.313, 0.381, 0.423
+     - 35.0%
+     - 0.875, 0.908, 0.944
+     - 7.9%
+   * - fast
+     - 0.311, 0.323, 0.328
+     - 5.7%
+     - 0.973, 1.015, 1.050
+     - 8.0%
+   * - ss, 1.08 V, 105 C
+     - 0.337, 0.421, 0.478
+     - 41.9%
+     - 0.926, 0.971, 1.008
+     - 8.9%
+   * - ff, 1.32 V, -40 C
+     - 0.307, 0.321, 0.327
+     - 6.7%
+     - 1.007, 1.047, 1.086
+     - 7.8%
+
+The final drop moves by under 10% everywhere, but it lies far outside the
+headroom window, and at the slow crossings the threshold itself moves by 35%
+and 42%: there the first stage's turn-on at the step and the set switch's
+charge, which the ratio does not cancel, grow against the outputs' share of
+the sense node. The first cut of the cell (before its gates were resized)
+gave 18% and 20% at the same crossings.
+
+Crossings
+---------
+
+``make crossings`` ran every block bench at the four crossings and the whole
+circuit's gain and sine benches, with the drawn integrator and detect
+extracted, at ss, 1.08 V, 105 C and ff, 1.32 V, -40 C. Last run, with the
+cells as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 105 C
+     - ff, -40 C
+     - ss, fast passives
+     - ff, slow passives
+   * - phase_generator
+     - 884 fJ, idle 3.9 and 7.8 nA
+     - 1340 fJ, idle 13 and 15 nA
+     - 840 fJ
+     - 1430 fJ, idle 179 and 346 nA
+   * - sampler
+     - alpha 0.81, tracking error 0.35%
+     - alpha 0.63, 0.43%
+     - alpha 0.78, 0.71%
+     - fails: alpha 0.06, tracking error 2.2%
+   * - cm_detect
+     - 9 of 10 stops, final drop 0.93 V, trip delay 333 ps
+     - 10 of 10, 1.01 V, 160 ps
+     - 9 of 10, 0.97 V, 325 ps
+     - 10 of 10, 0.89 V, 190 ps
+   * - integrator (stand-in stop)
+     - 10.9 V/V, 96.9%
+     - 10.8 V/V, 76.9%
+     - 13.3 V/V, 95.8%
+     - 11.1 V/V, 98.4%
+   * - gain, whole circuit
+     - fails: no conversion stops
+     - 7.0 V/V, 1.19 ns
+     -
+     -
+   * - sine, whole circuit
+     - fails: no conversion stops
+     - 2.5 to 19.3 V/V
+     -
+     -
+
+The sampler fails at fast transistors with slow passives, and its alpha falls
+to 0.63 at ff, 1.32 V, -40 C; the second cut's sampler gave 0.82 and 0.79
+there. The change since is the top-plate line resting at vcm, the wider top
+switches and the stronger restores, whose order against the slower kick
+resistors at slow passives was not rechecked. Both are listed in
+``signoff/pending``.

@@ -180,6 +180,118 @@ belongs to a part that is not built yet says so, and that part is listed in
      - The energy bench prints the charge into the line's step capacitor.
      - ``energy_line_pj`` of the energy bench, 0.16 pJ at typical.
 
+Third round
+-----------
+
+The third revision replaced the rail-held detect with a threshold set as a
+capacitor ratio on a sense node that the detect levels itself, and was
+reviewed like the first two. Each finding was worked by hand from the kit's
+tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At slow the outputs fall at about 2.2 V/ns, so a stop chain of three
+       FO4 (264 ps) adds about 0.6 V to the threshold, where the headroom
+       window leaves 0.21 V.
+     - high
+     - Tail and cascode drive are pulled down by the trip node directly and
+       held by a reset-dominant latch. The chain is not yet fast enough, and
+       the two-step stop is not built (design notes, Common-mode detect).
+     - Row ``final_drop`` of ``signoff/cm_detect.toml`` (the detect block
+       bench's final drop at every corner, pending); the ``gain`` bench
+       prints ``low_output_33mv_v``, ``stop_term_v`` and
+       ``final_cm_drop_v``; row ``integration_time``.
+   * - 21
+     - The trip level leaves out the next stage's threshold and the set
+       switch's leakage, so the trip comes 0.17 V early at fast.
+     - high
+     - The second stage is a copy of the first at the same width, length and
+       density; the set switch is a T-switch whose middle node sits at VDD
+       while it is off; the detect is armed as the output reset ends.
+     - Detect block bench: ``delta_v2_v`` against ``delta_v2_design_v`` and
+       ``sense_drift_mv`` at the three corners and two crossings, and
+       ``make wiring``; row ``gain_at_33mv`` at fast.
+   * - 22
+     - A level set on the outputs cannot settle in the reset at ff, 1.32 V,
+       -40 C, and set in the sample phase it adds the last conversion's drop.
+     - medium
+     - Far plates at VDD while the level is set in the bias pulse, switched to
+       the outputs at the amplify edge, inside the output reset.
+     - Detect block bench, which runs conversions in a row from the held
+       outputs, with clock stops high and low; row ``memory``.
+   * - 23
+     - The cascode line's energy allowance and its droop limit exclude each
+       other: energy times droop is r(1 - r) Q VDD squared.
+     - medium
+     - The line is sized from that product (four stepped and four fixed
+       units) and its droop is carried in the C1 swing.
+     - ``gain`` bench prints ``line_at_trip_v`` beside ``c1_at_stop_v``;
+       ``energy_line_pj`` of the energy bench.
+   * - 24
+     - The energy budget does not cover the nodes that the new stop switches,
+       and the integrator and phase generator sit far above their lines.
+     - high
+     - Every block's share is printed; the phase generator's and detect's
+       switched nodes are listed in the design notes. The row is not met
+       (pending, with three recorded attempts).
+     - Row ``energy``; the energy bench prints each block's share and the
+       core's swings (``delta_v1_v``, ``delta_v4_v``, ``c1_total_ff``).
+   * - 25
+     - Far-plate switches opened in the hold inject into the held outputs
+       inside the droop window.
+     - medium
+     - The far plates leave the outputs at the stop, before ``ready``.
+     - Row ``droop`` at fast.
+
+Third cut
+---------
+
+The third cut's own work, beside the findings above, and the check that covers
+each part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - What is built
+     - Check
+   * - Output reset ended by the core
+     - The reset starts at the clock edge and ends two gates after the tail
+       crosses VDD/2, or when the clock falls.
+     - Phase generator block bench (``reset_end_after_tail_ps``); row
+       ``memory``; ``clock_to_tail_ps`` of the gain bench.
+   * - Overdrive held and reference within one cycle
+     - Mirror-fed replica, beta1 step falling with the clock, top line
+       rested at vcm, wider top switches, 20 um tail.
+     - ``gain`` bench: ``pair_current_mid_ua``, ``reference_error_mv`` and
+       ``reference_step_mv`` at every corner; every bench runs two warm-up
+       conversions; rows ``startup`` and ``first_after_stop``.
+   * - Wiring on the ratio nets
+     - The detect's threshold is a capacitor ratio; the integrator's windowed
+       gain was run with the drawn wiring added.
+     - ``make wiring`` (detect) and the integrator block bench's ``wiring``
+       parameter (design notes); rows on the extracted cells.
+   * - Crossings
+     - ``make crossings`` runs the whole circuit's gain and sine at ss,
+       1.08 V, 105 C and ff, 1.32 V, -40 C beside every block bench.
+     - Results in the design notes; row ``integration_time_slow_hot``.
+   * - Layout
+     - ``layout/core.py`` flattens gate subcircuits, packs the detect's
+       devices in paired NMOS and PMOS rows, draws the sense node's coupling
+       and step capacitors as one common-centroid group, and runs each net's
+       spine among its terminals.
+     - ``drc`` and ``lvs`` of both block configurations; the layout fault
+       ``missing_gate_via``.
+
 Review of the first cut
 -----------------------
 

@@ -11,54 +11,61 @@ static current. Every block is hand-written SPICE on the kit's devices.
 ```
  inp,inn ──► sampler ──gate_p,gate_n──► integrator ──outp,outn──┬──► stage2_dac (load)
  vcm ───────► ▲  ▲ vtop ◄── replica ──┘  ▲ cascode, tail          ├──► gain_trim ◄── trim[2:0]
-              │  │                       │                        └──► cm_detect ──► ready
- clk ─► phase_generator ── sample, sample_early, amplify, output_reset_b, bias
+              │  │                       │  ▲                     └──► cm_detect ──► ready
+ clk ─► phase_generator ── sample, sample_early, amplify, output_reset_b, bias, step_b
+                      ▲ tail (ends the output reset)
 ```
+
+The detect's threshold is a capacitor ratio: two coupling units from each
+output's far plate and one step unit make the stop come when the outputs'
+common mode has fallen by VDD/4, referred to a level that the detect's first
+stage sets on its own sense node in every cycle. The output reset starts at
+the clock edge and ends on the tail's rising edge.
 
 ## Results
 
-This is the second cut with its core drawn. The integrator and cm_detect are
-drawn by `layout/core.py`, DRC clean and matched in LVS, and every row below is
-simulated with their extracted netlists (capacitance only) and the other
-blocks on their schematics. The drawn detect's sense node carries about 27 fF
-of wiring against about 100 fF of designed capacitance, so at typical the
-detect trips only once the outputs have bottomed out, and at slow no
-conversion completes. The figures come from one run of `.ci/run` on
-a clean clone of commit 87bf4b2 with HOME unset (756 s on 8 cores, exit 0;
-`signoff/residue_amp.toml` and `signoff/cm_detect.toml` end SIGNOFF OPEN and
-`signoff/integrator.toml` SIGNOFF PASS); the schematic column repeats the
-earlier CI run on bd43028, before the core was drawn. The attempts at the drawn core are in
-`doc/design_notes.rst` (Drawn core).
+This is the third cut with its core drawn again. The integrator and cm_detect
+are drawn by `layout/core.py`, DRC clean and matched in LVS, and the extracted
+column below simulates them from their layouts (capacitance only) with the
+other blocks on their schematics. Most binding rows are not met: the detect's
+stop chain takes 0.24 to 0.36 ns on the schematic against the 96 ps that the
+headroom window leaves, and the drawn detect, whose logic nets carry 20 to
+60 fF of wiring, stops late or not at all, so the extracted gain is 5 to
+7 V/V. The extracted figures come from the run of `.ci/run` named at the end
+of this section; the schematic column is the gain bench on the schematic in
+the design notes (Whole circuit, step 9), before the detect's gates were sized
+for its drawn wiring. Every open item is in `signoff/pending`, and each
+attempt is in `doc/design_notes.rst`.
 
-| Row | Limit | Typical | Slow | Fast | Schematic, typical |
+| Row | Limit | Typical | Slow | Fast | Schematic: typical, slow, fast |
 |---|---|---|---|---|---|
-| Gain | 12 to 18 V/V | 3.80 | no value | 13.39 | 12.16 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 92.3% | no value | 90.0% | 97.4% |
-| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.92 ns | no value | 1.42 ns | 2.60 ns at slow |
-| Memory, input-referred | at most 0.3 mV | 0.62 mV | no value | 0.34 mV | 1.51 mV |
-| Noise, .noise estimate | at most 200 uV rms | 99.5 uV | | | 57.9 uV |
-| Sample kT/C, estimate from Cs and alpha | reported | 112 uV | | | 118 uV |
-| Energy per conversion | at most 2 pJ | 6.40 pJ | | | 5.12 pJ |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 18.7 mV | 0.45 mV at fast |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.59 mV | | | 2.19 mV |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 2.80 to 4.95 | | | 11.97 to 13.93 |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 3.24 to 4.64 | no value | 10.69 to 16.05 | 12.19 to 13.98 |
-| Start-up, first good conversion | at most 2 | 7 | no value | 6 | 2 |
-| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 0.88 uA | 0.02 uA |
-| Idle current, clock stopped low | at most 1 uA | 0.04 uA | no value | 0.84 uA | 0.02 uA |
-| Gain after a 1 us clock stop | 12 to 18 V/V | 5.47 to 7.11 | no value | 11.55 | 13.22 to 13.51 |
-| Trimmed gain error from 16 V/V (stretch) | at most 10% | 78.0% (code 000) | no value | 13.8% (code 001) | 26.3% (code 001) |
-| Drawn integrator, bounding box | reported | 14,444 um2 | | | |
-| Drawn cm_detect, bounding box | reported | 9,367 um2 | | | |
+| Gain | 12 to 18 V/V | 4.95 | no value | 6.95 | 14.6, 19.9, 8.9 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 43.9% | no value | 67.1% | 95.7%, 85.7%, 87.5% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.68 ns | no value | 2.08 ns | 1.48, 2.48, 1.29 ns |
+| Memory, input-referred | at most 0.3 mV | 0.019 mV | no value | 0.28 mV | |
+| Reference against the replica twin | 5 mV | 29 mV | no value | 16 mV | 5.2 mV at typical (step 6) |
+| Noise, .noise estimate | at most 200 uV rms | 101 uV | | | |
+| Sample kT/C, estimate | reported | 130 uV | | | |
+| Energy per conversion | at most 2 pJ | 8.43 pJ | | | |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 23.8 mV | |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.74 mV | | | |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 1.49 to 5.74 | | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 1.64 to 6.24 | no value | 0.56 to 10.1 | |
+| Start-up, first good conversion | at most 2 | no value | no value | no value | |
+| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 1.82 uA | |
+| Idle current, clock stopped low | at most 1 uA | 0.65 uA | no value | 3.15 uA | |
+| Drawn integrator, bounding box | reported | 16,529 um2 | | | |
+| Drawn cm_detect, bounding box | reported | 20,027 um2 | | | |
 
-The energy splits into the integrator 3.17 pJ, the detect 2.35 pJ, the phase
-generator 0.87 pJ and the cascode line 0.19 pJ (energy bench, same run). The
-drawn blocks' own configurations give: `signoff/integrator.toml` SIGNOFF PASS
-(held-output droop in a fixed 0.6 ns window 0.57 mV at typical, and its planted
-layout fault caught by LVS), `signoff/cm_detect.toml` SIGNOFF OPEN (its block
-bench stops 11 of 11 conversions at typical and fast and none at slow). The
-model and its agreement are not built yet. Every conversion bench first runs 20
-warm-up conversions in which the references settle from the operating point.
+The energy splits into the detect 5.32 pJ, the integrator 1.98 pJ, the phase
+generator 1.14 pJ and the cascode line 0.10 pJ (energy bench, same run). The
+drawn blocks' own configurations give: `signoff/integrator.toml`, hold droop
+1.62 to 3.21 mV against 1 mV, its planted layout fault caught by LVS;
+`signoff/cm_detect.toml`, final drop 1.20 V at typical and 1.21 V at fast
+against 0.30 to 0.45 V, no value at slow. The real-number model, the THD row
+and the datasheet are not built yet.
+
+RUN_LINE
 
 ![integrator layout](doc/layout_integrator.png) ![cm_detect layout](doc/layout_cm_detect.png)
 
@@ -84,10 +91,13 @@ BENCH=cm_detect CORNER=slow` runs a block bench of `benches/blocks/` at one of
 the corners or crossings that `benches/blocks/run.py` lists, and `make budget`
 builds the gm/ID tables and prints the error budget, a time-stepped estimate of
 one conversion at each corner. Outside CI, `make compare` prints the budget
-beside the gain and energy benches, `make crossings` runs every block bench at the crossings of
-the ranges and `make range` sweeps the sampled sine at typical over input
-common mode, source resistance and clock duty; their last results are in
-`doc/design_notes.rst`. `make layout` draws the integrator and cm_detect into
+beside the gain and energy benches, `make crossings` runs every block bench
+and the whole circuit's gain and sine benches at the crossings of the ranges,
+`make wiring` runs the detect's block bench with the sense node's wiring at
+none, 28 fF and 56 fF, and `make range` sweeps the sampled sine at typical
+over input common mode, source resistance and clock duty; their last results
+are in `doc/design_notes.rst`. `make main` and the bench targets build the
+layout first. `make layout` draws the integrator and cm_detect into
 `build/layout/` (never committed), and `make layout-plots` renders them into
 `doc/layout_integrator.png` and `doc/layout_cm_detect.png`.
 
