@@ -9,6 +9,10 @@ PYTHON := $(VENV)/bin/python
 LAYOUT := build/layout/integrator.gds build/layout/cm_detect.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Give the tools a home folder where HOME is unset: Magic's extraction crashes without one
+export HOME ?= $(CURDIR)/build/home
+$(shell mkdir -p "$(HOME)")
+
 .PHONY: all setup tables budget compare layout layout-plots test check signoff main block crossings wiring range $(BENCHES)
 
 all: budget layout

@@ -31,8 +31,7 @@ other blocks on their schematics. Most binding rows are not met: the detect's
 stop chain takes 0.24 to 0.36 ns on the schematic against the 96 ps that the
 headroom window leaves, and the drawn detect, whose logic nets carry 20 to
 60 fF of wiring, stops late or not at all, so the extracted gain is 5 to
-7 V/V. The extracted figures come from the run of `.ci/run` named at the end
-of this section; the schematic column is the gain bench on the schematic in
+7 V/V. The extracted figures come from the run of `.ci/run` named below; the schematic column is the gain bench on the schematic in
 the design notes (Whole circuit, step 9), before the detect's gates were sized
 for its drawn wiring. Every open item is in `signoff/pending`, and each
 attempt is in `doc/design_notes.rst`.
@@ -65,7 +64,12 @@ drawn blocks' own configurations give: `signoff/integrator.toml`, hold droop
 against 0.30 to 0.45 V, no value at slow. The real-number model, the THD row
 and the datasheet are not built yet.
 
-RUN_LINE
+The extracted figures come from one run of `.ci/run` on a clean clone of commit
+805f272 with HOME unset (687 s on 8 cores, exit 0, 38 tests passed). All three
+configurations end SIGNOFF OPEN. In that run the integrator and cm_detect were
+simulated from their extracted layouts and the sampler, phase generator, gain
+trim and stage-2 DAC from their netlists, which the sign-off's notes list; its
+own table marks these rows "on the schematic".
 
 ![integrator layout](doc/layout_integrator.png) ![cm_detect layout](doc/layout_cm_detect.png)
 
