@@ -920,3 +920,14 @@ there. The change since is the top-plate line resting at vcm, the wider top
 switches and the stronger restores, whose order against the slower kick
 resistors at slow passives was not rechecked. Both are listed in
 ``signoff/pending``.
+
+A new user's commands
+---------------------
+
+``make setup main`` failed on a fresh clone in two ways. The bench needed the
+drawn blocks before any layout was built, so ``main`` and the bench targets
+now build the layout first. With HOME unset, Magic crashed during extraction
+(exit -11 in the sign-off's extraction log), so the Makefile gives the tools
+``build/home`` where HOME is unset. ``make setup main`` then ran to its end on
+a fresh clone with HOME unset and printed the 20 conversions of the sampled
+sine (1.5 to 2.3 V/V with the drawn core).
