@@ -25,8 +25,8 @@ xboostp gate_p tail cap_cmim w=7.2u l=7.2u
 xboostn gate_n tail cap_cmim w=7.2u l=7.2u
 
 * tail switch
-* 10u: about 60 ohm, about 70 mV at mid-integration (typical). The drop is common mode only, so it
-* costs no differential gm and it evens out the pair current over the corners.
+* 20u: about 30 ohm, under 0.1 V at mid-integration at ss, 1.08 V, -40 C, where the tail's
+* gate reaches only about 0.9 V. The drop is common mode only, so it costs no differential gm.
 xtail source tail vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * cascode pair, p side into outp so the gain is non-inverting

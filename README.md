@@ -65,8 +65,9 @@ against 0.30 to 0.45 V, no value at slow. The real-number model, the THD row
 and the datasheet are not built yet.
 
 The extracted figures come from one run of `.ci/run` on a clean clone of commit
-805f272 with HOME unset (687 s on 8 cores, exit 0, 38 tests passed). All three
-configurations end SIGNOFF OPEN. In that run the integrator and cm_detect were
+e47d35e with HOME unset (715 s on 8 cores, exit 0, 38 tests passed), the same
+figures as an earlier run on 805f272. All three configurations end SIGNOFF
+OPEN. In that run the integrator and cm_detect were
 simulated from their extracted layouts and the sampler, phase generator, gain
 trim and stage-2 DAC from their netlists, which the sign-off's notes list; its
 own table marks these rows "on the schematic".
