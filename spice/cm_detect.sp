@@ -29,8 +29,7 @@ xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends detect_nor2
 
 * The gates below are sized for the 30 to 60 fF of wiring that each logic net of the drawn cell
-* carries; at a third of these sizes the kick and bias delays of the drawn cell outlasted the
-* bias pulse, and the level was never set.
+* carries, so the kick and bias delays stay well inside the bias pulse.
 
 * Kicked switch line: 0 V while in is low, VDD + kick from about six gate delays after in rises.
 * The line is charged to VDD while kick is still low, then kick lifts it through the MIM. On
@@ -73,7 +72,7 @@ xamplifyd amplify_b amplify_d vdd vss detect_inverter wn=2u wp=4u
 * the reset's own fall after amplify cannot arm the detect for a moment.
 xarmedgate amplify_d output_reset_b stop_b armed_b vdd vss detect_nand3 wn=4u wp=4u
 * 6u/3u and 4u/2u: the stages' bias within one FO4 of the output reset's end over the drawn
-* wiring, where 2u/1u gates left the drawn detect blind for 0.6 ns
+* wiring, before the outputs start to fall
 xarmed armed_b armed vdd vss detect_inverter wn=3u wp=6u
 xarmedd armed armed_d_b vdd vss detect_inverter wn=2u wp=4u
 xarmeddd armed_d_b armed_d vdd vss detect_inverter wn=2u wp=4u
@@ -103,8 +102,7 @@ xstep sense arm cap_cmim w=2.6u l=2.6u
 * 2u NMOS on the kicked line for the low part of the range, 2u PMOS for the top: the plates
 * follow the outputs within a few ps down to 0.4 V at ss, 1.08 V, -40 C
 * 5.2u plate, about 40 fF: the kick survives the 30 to 40 fF of wiring that the drawn line
-* carries, where a 10 fF plate left it at VDD + 0.1 V; the charge PMOS clamps the line near
-* VDD + |Vtp|
+* carries; the charge PMOS clamps the line near VDD + |Vtp|
 xfarkick run far_gate far_kick vdd vss detect_kick plate=5.2u
 xpassnp farp far_gate outp vss sg13_lv_nmos w=2u l=0.13u
 xpassnn farn far_gate outn vss sg13_lv_nmos w=2u l=0.13u
@@ -159,7 +157,7 @@ xfirsthold first enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Second stage, a copy of the first at the same width and density, so its balance is the first
 * stage's own output level. It runs from the step only, and its output sits at VDD while the
-* level is set. At a quarter of the width it took 90 ps to move at typical.
+* level is set. Full width: it moves within about 30 ps at typical.
 xsecondn second first second_foot vss sg13_lv_nmos w=4u l=0.13u
 xsecondfoot second_foot armed_d vss vss sg13_lv_nmos w=4u l=0.13u
 xsecondload second arm_b vdd vdd sg13_lv_pmos w=1.2u l=0.3u
@@ -190,13 +188,12 @@ xpulsegate amplify pulse_late_b pulse_b vdd vss detect_nand2 wn=3u wp=2u
 * 8u: the tail load to VDD/2 160 ps after amplify at slow
 xtailup tail pulse_b vdd vdd sg13_lv_pmos w=8u l=0.13u
 * 0.8u keeper, a tenth of the trip pull-down: holds the tail at VDD after the one-shot against the
-* gate boost's and the C1 reset's charge, where 0.3u/0.5u left it 0.15 V low
+* gate boost's and the C1 reset's charge
 xtailkeep tail run_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 * 8u: tail half down within about 25 ps of the trip at typical
 xtailtrip tail trip vss vss sg13_lv_nmos w=8u l=0.13u
 * 4u: holds the tail low from the stop, and takes it down within 0.1 ns when amplify ends without
-* one. At 1u the tail took 1.2 ns at slow, and its boost capacitors pulled the gates and the
-* reference down through the next bias pulse, so the next conversion did not stop either.
+* one, before the next bias pulse, which its boost capacitors would otherwise pull down
 xtailhold tail run_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Cascode drive, as the tail

@@ -93,7 +93,7 @@ xroshort outp output_reset_b outn vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * beta1 step drive, low from the falling clock to the end of the bias pulse
 * The step falls while vtop is still apart from the plates, so the replica settles the joined
-* plates from above, where it is fast; falling in the pulse, it left them 40 to 70 mV low.
+* plates from above, where it is fast.
 * 4u/2u: the step settles within 0.3 ns of the pulse edges
 xstepp step step_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xstepn step step_b vss vss sg13_lv_nmos w=2u l=0.13u

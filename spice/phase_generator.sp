@@ -87,7 +87,7 @@ xkeeplow armed armed_b vss vss sg13_lv_nmos w=0.3u l=0.5u
 xreset clk armed output_reset_b vdd vss phase_nand2 wna=5u wnb=4u wpa=3u wpb=12u
 
 * Bias from the top plates joining until the bias delay ends. The replica can only settle the
-* joined plates, so a pulse that began at the falling clock lost half its width.
+* joined plates.
 * 1u/2u: its own complement of sample_early, so the sample_b chain keeps its timing, and fast enough
 * that the pulse starts within 0.1 ns of the plates joining
 xearlyinvert sample_early early_b vdd vss phase_inverter wn=1u wp=2u

@@ -23,15 +23,14 @@ xwiregn gate_n vss cparasitic c=3f
 * 20u, five fingers: 20 ohm of the 60 ohm tracking loop, equal junctions on both gates
 xtopshort gate_p top_line gate_n vss sg13_lv_nmos w=20u l=0.13u ng=5
 * 16u: the joined plates follow the replica and the beta1 step through these within about 0.3 ns
-* at ss, 1.08 V, -40 C, where 2u (about 6 ns into 1.25 pF) left them where the last cycle put them
+* at ss, 1.08 V, -40 C
 xtopp gate_p top_line vtop vss sg13_lv_nmos w=16u l=0.13u ng=4
 xtopn gate_n top_line vtop vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 17u square, 0.43 pF: nine times the line
 xtopkick top_line top_kick cap_cmim w=17u l=17u
-* The top line rests at vcm, not at vtop. Rested at vtop, it took the kick plate's charge from the
-* reference in every cycle, which pulled vtop about 0.3 V down through the amplify phase at slow.
+* The top line rests at vcm, not at vtop, so its kick plate never draws charge from the reference.
 * 3u: returns the line and its 0.43 pF kick plate to vcm within about 0.3 ns of the amplify edge
-* at ss, 1.08 V, -40 C, from power-up as well; 0.6u took about 4 ns
+* at ss, 1.08 V, -40 C, from power-up as well
 xtoprestore top_line restore_line vcm vss sg13_lv_nmos w=3u l=0.13u
 
 * The top restore gets its own small line, kicked from vtop with the hold line. Gated by the hold
@@ -59,8 +58,7 @@ xinputkick input_line input_kick cap_cmim w=24u l=24u
 * 2u by 0.7u rppd, about 100 ohm
 xinputdelay sample input_kick vss rppd w=2u l=0.7u
 * 4u: returns the line and its 0.86 pF kick plate to vcm within about 0.3 ns of the amplify edge
-* at ss, 1.08 V, -40 C, also in the first conversion after power-up, where 0.8u left the line
-* 0.3 V low for several conversions and the switches sampled the bottom plates 0.15 V off
+* at ss, 1.08 V, -40 C, also in the first conversion after power-up
 xinputrestore input_line hold_line vcm vss sg13_lv_nmos w=4u l=0.13u
 
 * bottom plates to vcm
