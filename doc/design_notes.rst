@@ -626,10 +626,29 @@ A 0.3 um by 10 um PMOS parks vtop near VDD through a clock stop.
 Gain trim switches and memory
 -----------------------------
 
-With the output reset ended by the tail, the enabled trim unit's 1 um
-transmission gate followed the reset too slowly at slow and left 0.53 mV of
-memory (integrator block bench). The trim switches are now 4 um, which gives
-0.02 mV at slow in the same bench; their junctions cost about 5% of gain.
+With the output reset ended by the tail, one 1 um transmission gate on the
+four units of bit 2 followed the reset too slowly at slow and left 0.53 mV of
+memory (integrator block bench). One 4 um gate on each bit gave 0.02 mV at
+slow in the same bench, but the gate's channel and junctions add about 11 fF
+to an enabled bit whatever its units, against a 6.3 fF unit. The bits then
+added 17.4, 24.0 and 37.3 fF a side (weights 1 : 1.38 : 2.14), and code 100
+added 4.1 fF less than code 011 (``trim_weights`` bench, typical, schematic
+of the trim). The trim search, which picks one bit at a time from the top,
+assumes binary weights.
+
+Each unit now has its own 1 um gate and park device, so every bit is 1, 2 or
+4 copies of one unit cell and its added capacitance scales with its weight,
+switches included. Each unit sees the time constant that the 4 um gate gave
+on four units. The ``trim_weights`` bench gives 9.52, 19.04 and 38.07 fF at
+typical, 9.77, 19.54 and 39.06 fF at slow and 8.97, 17.95 and 35.90 fF at
+fast, every code step rising and the weights within 0.08% of 1 : 2 : 4.
+With the core drawn (``signoff sim``, one bench at a time) the change moved
+the gain from 4.95 to 5.05 V/V at typical and from 6.95 to 7.04 at fast, the
+memory from 0.019 to 0.017 mV and from 0.28 to 0.27 mV, the droop at fast
+from 23.8 to 24.5 mV and the least gain of the short sine at fast from 0.56
+to 0.53 V/V. Energy (8.43 pJ), noise (100 uV), the idle currents and the
+sampled sine moved by 2% or less, and slow still gives no conversion. The
+offset and start-up benches were not rerun for this change.
 
 Gain centre
 -----------

@@ -291,6 +291,11 @@ each part.
        spine among its terminals.
      - ``drc`` and ``lvs`` of both block configurations; the layout fault
        ``missing_gate_via``.
+   * - Binary gain trim
+     - One 4 um switch a bit added about 11 fF to every bit alike, so the
+       bits weighed 1 : 1.38 : 2.14. Each unit now has its own 1 um switch.
+     - Rows ``trim_monotonic`` and ``trim_binary`` (``trim_weights`` bench)
+       at every corner.
 
 Review of the first cut
 -----------------------
