@@ -798,6 +798,22 @@ because its gates drift down by 0.1 to 0.2 V through the integration. And the
 slow stop chain adds a final drop that depends on the corner: the outputs fall
 for 0.25 to 0.36 ns past the threshold.
 
+Detect level over long runs and after a supply ramp
+----------------------------------------------------
+
+The detect's first stage does not set the sense node's level afresh in every
+cycle. The level at the arming step drifts over hundreds of conversions, and
+the gain moves with it, so every gain figure holds only for the conversions
+that its bench reads after two warm-up conversions from the DC operating
+point. The noise row's estimate refers the output reset's noise by the gain
+of the noise bench's first conversion with an input, so it holds for that
+gain. After a supply ramp with the clock running the sense node comes up high
+and never trips at typical, and at slow and fast the conversions settle long
+after the second, so the start-up row fails at every corner. These were not
+mended in the third cut; the README and ``signoff/pending`` state them, and
+the schematic figures of an earlier netlist (Whole circuit, step 9) are no
+longer quoted there.
+
 Drawn core, third cut
 ---------------------
 

@@ -18,43 +18,48 @@ static current. Every block is hand-written SPICE on the kit's devices.
 
 The detect's threshold is a capacitor ratio: two coupling units from each
 output's far plate and one step unit make the stop come when the outputs'
-common mode has fallen by VDD/4, referred to a level that the detect's first
-stage sets on its own sense node in every cycle. The output reset starts at
-the clock edge and ends on the tail's rising edge.
+common mode has fallen by VDD/4 from the level that the sense node holds when
+the detect is armed. The detect's first stage is meant to set that level in
+every cycle, but it does not: the level drifts over hundreds of conversions,
+and the gain moves with it. Every gain figure below therefore holds only for
+the conversions that its bench reads. The output reset starts at the clock
+edge and ends on the tail's rising edge.
 
 ## Results
 
 This is the third cut with its core drawn again. The integrator and cm_detect
-are drawn by `layout/core.py`, DRC clean and matched in LVS, and the extracted
-column below simulates them from their layouts (capacitance only) with the
+are drawn by `layout/core.py`, DRC clean and matched in LVS, and the figures
+below simulate them from their layouts (capacitance only) with the
 other blocks on their schematics. Most binding rows are not met: the detect's
 stop chain takes 0.24 to 0.36 ns on the schematic against the 96 ps that the
 headroom window leaves, and the drawn detect, whose logic nets carry 20 to
 60 fF of wiring, stops late or not at all, so the extracted gain is 5 to
-7 V/V. The extracted figures come from the run of `.ci/run` named below; the schematic column is the gain bench on the schematic in
-the design notes (Whole circuit, step 9), before the detect's gates were sized
-for its drawn wiring. Every open item is in `signoff/pending`, and each
-attempt is in `doc/design_notes.rst`.
+7 V/V. The figures come from the run of `.ci/run` named below. The gain
+figures come from a start at the DC operating point, and each bench reads
+only the conversions that follow its two warm-up conversions (6 in the gain
+bench, 22 in the sampled sine), so a user who runs the part longer sees a
+different gain. Every open item is in `signoff/pending`, and each attempt is in
+`doc/design_notes.rst`.
 
-| Row | Limit | Typical | Slow | Fast | Schematic: typical, slow, fast |
-|---|---|---|---|---|---|
-| Gain | 12 to 18 V/V | 4.95 | no value | 6.95 | 14.6, 19.9, 8.9 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 43.9% | no value | 67.1% | 95.7%, 85.7%, 87.5% |
-| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.68 ns | no value | 2.08 ns | 1.48, 2.48, 1.29 ns |
-| Memory, input-referred | at most 0.3 mV | 0.019 mV | no value | 0.28 mV | |
-| Reference against the replica twin | 5 mV | 29 mV | no value | 16 mV | 5.2 mV at typical (step 6) |
-| Noise, .noise estimate | at most 200 uV rms | 101 uV | | | |
-| Sample kT/C, estimate | reported | 130 uV | | | |
-| Energy per conversion | at most 2 pJ | 8.43 pJ | | | |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 23.8 mV | |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.74 mV | | | |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 1.49 to 5.74 | | | |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 1.64 to 6.24 | no value | 0.56 to 10.1 | |
-| Start-up, first good conversion | at most 2 | no value | no value | no value | |
-| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 1.82 uA | |
-| Idle current, clock stopped low | at most 1 uA | 0.65 uA | no value | 3.15 uA | |
-| Drawn integrator, bounding box | reported | 16,529 um2 | | | |
-| Drawn cm_detect, bounding box | reported | 20,027 um2 | | | |
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Gain | 12 to 18 V/V | 4.95 | no value | 6.95 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 43.9% | no value | 67.1% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.68 ns | no value | 2.08 ns |
+| Memory, input-referred | at most 0.3 mV | 0.019 mV | no value | 0.28 mV |
+| Reference against the replica twin | 5 mV | 29 mV | no value | 16 mV |
+| Noise, .noise estimate, at the gain of the noise bench's first conversion with an input, which falls as the part runs | at most 200 uV rms | 101 uV | | |
+| Sample kT/C, estimate | reported | 130 uV | | |
+| Energy per conversion | at most 2 pJ | 8.43 pJ | | |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 23.8 mV |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.74 mV | | |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 1.49 to 5.74 | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 1.64 to 6.24 | no value | 0.56 to 10.1 |
+| Start-up, first good conversion after a supply ramp | at most 2 | fails: no conversion stops | fails: the first settled conversion comes long after the second | fails: the first settled conversion comes long after the second |
+| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 1.82 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.65 uA | no value | 3.15 uA |
+| Drawn integrator, bounding box | reported | 16,529 um2 | | |
+| Drawn cm_detect, bounding box | reported | 20,027 um2 | | |
 
 The energy splits into the detect 5.32 pJ, the integrator 1.98 pJ, the phase
 generator 1.14 pJ and the cascode line 0.10 pJ (energy bench, same run). The
