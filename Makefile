@@ -2,7 +2,7 @@
 
 CORNER ?= typical
 CONFIG := signoff/residue_amp.toml
-BENCHES := gain offset noise energy droop sine sine_corners startup idle
+BENCHES := gain offset noise energy droop sine sine_corners startup idle trim_weights
 SIM := signoff sim $(CONFIG)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

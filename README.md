@@ -96,7 +96,7 @@ Run the tests and the sign-off, as CI does:
     make setup check
 
 `make BENCH CORNER=slow` runs one bench at one corner (benches: gain, offset,
-noise, energy, droop, sine, sine_corners, startup, idle), `make block
+noise, energy, droop, sine, sine_corners, startup, idle, trim_weights), `make block
 BENCH=cm_detect CORNER=slow` runs a block bench of `benches/blocks/` at one of
 the corners or crossings that `benches/blocks/run.py` lists, and `make budget`
 builds the gm/ID tables and prints the error budget, a time-stepped estimate of
