@@ -43,21 +43,23 @@ different gain. Every open item is in `signoff/pending`, and each attempt is in
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Gain | 12 to 18 V/V | 4.95 | no value | 6.95 |
-| Gain at 33 mV, share of small-signal gain | at least 97% | 43.9% | no value | 67.1% |
-| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.68 ns | no value | 2.08 ns |
-| Memory, input-referred | at most 0.3 mV | 0.019 mV | no value | 0.28 mV |
-| Reference against the replica twin | 5 mV | 29 mV | no value | 16 mV |
-| Noise, .noise estimate, at the gain of the noise bench's first conversion with an input, which falls as the part runs | at most 200 uV rms | 101 uV | | |
+| Gain | 12 to 18 V/V | 5.05 | no value | 7.04 |
+| Gain at 33 mV, share of small-signal gain | at least 97% | 44.0% | no value | 67.2% |
+| Integration time (clock edge to ready) | at most 1.6 ns at slow | 1.68 ns | no value | 2.07 ns |
+| Memory, input-referred | at most 0.3 mV | 0.017 mV | no value | 0.27 mV |
+| Reference against the replica twin | 5 mV | 29 mV | no value | 17 mV |
+| Noise, .noise estimate, at the gain of the noise bench's first conversion with an input, which falls as the part runs | at most 200 uV rms | 100 uV | | |
 | Sample kT/C, estimate | reported | 130 uV | | |
 | Energy per conversion | at most 2 pJ | 8.43 pJ | | |
-| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 23.8 mV |
-| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.74 mV | | |
-| Sampled sine, least and greatest gain | 12 to 18 V/V | 1.49 to 5.74 | | |
-| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 1.64 to 6.24 | no value | 0.56 to 10.1 |
+| Droop over 2 ns from `ready` | at most 1 mV at fast | | | 24.5 mV |
+| Offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.75 mV | | |
+| Sampled sine, least and greatest gain | 12 to 18 V/V | 1.50 to 5.82 | | |
+| Short sine to 33 mV, least and greatest gain | 12 to 18 V/V | 1.66 to 6.34 | no value | 0.53 to 10.3 |
 | Start-up, first good conversion after a supply ramp | at most 2 | fails: no conversion stops | fails: the first settled conversion comes long after the second | fails: the first settled conversion comes long after the second |
-| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 1.82 uA |
-| Idle current, clock stopped low | at most 1 uA | 0.65 uA | no value | 3.15 uA |
+| Idle current, clock stopped high | at most 1 uA | 0.04 uA | no value | 1.79 uA |
+| Idle current, clock stopped low | at most 1 uA | 0.65 uA | no value | 3.13 uA |
+| Gain trim, code steps from 000 to 111 that do not rise | none | none | none | none |
+| Gain trim, worst bit weight against 1 : 2 : 4 | within 25% | 0.002% | 0.08% | 0.002% |
 | Drawn integrator, bounding box | reported | 16,529 um2 | | |
 | Drawn cm_detect, bounding box | reported | 20,027 um2 | | |
 
@@ -69,10 +71,9 @@ drawn blocks' own configurations give: `signoff/integrator.toml`, hold droop
 against 0.30 to 0.45 V, no value at slow. The real-number model, the THD row
 and the datasheet are not built yet.
 
-The extracted figures come from one run of `.ci/run` on a clean clone of commit
-e47d35e with HOME unset (715 s on 8 cores, exit 0, 38 tests passed), the same
-figures as an earlier run on 805f272. All three configurations end SIGNOFF
-OPEN. In that run the integrator and cm_detect were
+The figures come from one run of `.ci/run` on a clean clone of commit c3ebec7
+with HOME unset (795 s on 8 cores, exit 0, 38 tests passed). All three
+configurations end SIGNOFF OPEN. In that run the integrator and cm_detect were
 simulated from their extracted layouts and the sampler, phase generator, gain
 trim and stage-2 DAC from their netlists, which the sign-off's notes list; its
 own table marks these rows "on the schematic".
